@@ -36,7 +36,7 @@ xmirror2  ibias     mirror    vdda      vdda      sg13_lv_pmos w=4u l=2u ng=1 m=
 * Bias, OTA1 and its capacitors
 * -----------------------------------------------------------------------------
 xbias     ibias pd vcmi ib1 ib2 vdda 0 bias
-xota      sp sn outp outn vcm ib1 phi1 phi1_b phi2 phi2_b pd vdda 0 ota1
+xota      sp sn outp outn vcm ib1 phi1 phi1_b phi2 phi2_b pd 0 vdda vdda 0 ota1
 xcap      ap an bp bn sp sn v1p v1n 0 cap_array1
 
 * Charge-transfer switches closed, DAC plates on the references (y = 1)

@@ -15,8 +15,10 @@ C {ipin.sym} -400 140 0 0 {name=p8 lab=phi1_b}
 C {ipin.sym} -400 160 0 0 {name=p9 lab=phi2}
 C {ipin.sym} -400 180 0 0 {name=p10 lab=phi2_b}
 C {ipin.sym} -400 200 0 0 {name=p11 lab=pd}
-C {iopin.sym} -400 220 0 0 {name=p12 lab=vdda}
-C {iopin.sym} -400 240 0 0 {name=p13 lab=vssa}
+C {ipin.sym} -400 220 0 0 {name=p14 lab=wake}
+C {ipin.sym} -400 240 0 0 {name=p15 lab=wake_b}
+C {iopin.sym} -400 260 0 0 {name=p12 lab=vdda}
+C {iopin.sym} -400 280 0 0 {name=p13 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MINV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pdb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
@@ -277,6 +279,42 @@ C {lab_pin.sym} -20 2200 0 0 {name=l168 lab=phi2_b}
 C {lab_pin.sym} 20 2170 0 1 {name=l169 lab=vctrl}
 C {lab_pin.sym} 20 2200 0 1 {name=l170 lab=vdda}
 T {twice the width for equal on-resistance} 60 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2200 0 0 {name=MWAKEPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2170 0 1 {name=lwMWAKEPNd lab=outp}
+C {lab_pin.sym} 480 2200 0 0 {name=lwMWAKEPNg lab=wake}
+C {lab_pin.sym} 520 2230 0 1 {name=lwMWAKEPNs lab=vcm}
+C {lab_pin.sym} 520 2200 0 1 {name=lwMWAKEPNb lab=vssa}
+T {wake reset, puts outp on vcm} 560 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2200 0 0 {name=MWAKEPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2230 0 1 {name=lwMWAKEPPd lab=outp}
+C {lab_pin.sym} 980 2200 0 0 {name=lwMWAKEPPg lab=wake_b}
+C {lab_pin.sym} 1020 2170 0 1 {name=lwMWAKEPPs lab=vcm}
+C {lab_pin.sym} 1020 2200 0 1 {name=lwMWAKEPPb lab=vdda}
+T {wake reset, twice the width for equal on-resistance} 1060 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2200 0 0 {name=MWAKENN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2170 0 1 {name=lwMWAKENNd lab=outn}
+C {lab_pin.sym} 1480 2200 0 0 {name=lwMWAKENNg lab=wake}
+C {lab_pin.sym} 1520 2230 0 1 {name=lwMWAKENNs lab=vcm}
+C {lab_pin.sym} 1520 2200 0 1 {name=lwMWAKENNb lab=vssa}
+T {wake reset, puts outn on vcm} 1560 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MWAKENP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 1 {name=lwMWAKENPd lab=outn}
+C {lab_pin.sym} -20 2400 0 0 {name=lwMWAKENPg lab=wake_b}
+C {lab_pin.sym} 20 2370 0 1 {name=lwMWAKENPs lab=vcm}
+C {lab_pin.sym} 20 2400 0 1 {name=lwMWAKENPb lab=vdda}
+T {wake reset} 60 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2400 0 0 {name=MWAKECN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2370 0 1 {name=lwMWAKECNd lab=vctrl}
+C {lab_pin.sym} 480 2400 0 0 {name=lwMWAKECNg lab=wake}
+C {lab_pin.sym} 520 2430 0 1 {name=lwMWAKECNs lab=vbp}
+C {lab_pin.sym} 520 2400 0 1 {name=lwMWAKECNb lab=vssa}
+T {wake reset, puts the sense node on the load replica bias} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2400 0 0 {name=MWAKECP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2430 0 1 {name=lwMWAKECPd lab=vctrl}
+C {lab_pin.sym} 980 2400 0 0 {name=lwMWAKECPg lab=wake_b}
+C {lab_pin.sym} 1020 2370 0 1 {name=lwMWAKECPs lab=vbp}
+C {lab_pin.sym} 1020 2400 0 1 {name=lwMWAKECPb lab=vdda}
+T {wake reset} 1060 2440 0 0 0.2 0.2 {}
 T {============================================================} -400 -80 0 0 0.3 0.3 {}
 T {ota2.sch    second integrator OTA} -400 -110 0 0 0.3 0.3 {}
 T {============================================================} -400 -140 0 0 0.3 0.3 {}

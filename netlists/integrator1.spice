@@ -6,7 +6,7 @@
 * v1 = v1p - v1n grows by r1 (vin - y FS) each period, less the leak.
 
 .subckt integrator1 ap an v1p v1n y y_b vcmi vcm refp refn ib
-+ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd vdda vssa
++ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd wake wake_b vdda vssa
 
 * -----------------------------------------------------------------------------
 * Blocks
@@ -14,7 +14,7 @@
 xswitches ap an bp bn sp sn vcmi vcm refp refn y y_b
 + phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b vdda vssa sc_switches1
 xcaps     ap an bp bn sp sn v1p v1n vssa cap_array1
-xota      sp sn v1n v1p vcm ib phi1 phi1_b phi2 phi2_b pd vdda vssa ota1
+xota      sp sn v1n v1p vcm ib phi1 phi1_b phi2 phi2_b pd wake wake_b vdda vssa ota1
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads

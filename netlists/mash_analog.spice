@@ -21,7 +21,7 @@ xref   refp refn pd vcm vtp vtn vdda vssa ref_ladder
 xsamplep vinp ap phi1s phi1s_b vdda vssa bootstrap_switch
 xsamplen vinn an phi1s phi1s_b vdda vssa bootstrap_switch
 xint1    ap an v1p v1n y1 y1_b vcmi vcm refp refn ib1
-+ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd vdda vssa integrator1
++ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd vssa vdda vdda vssa integrator1
 xcmp1    v1p v1n phi1 t t_en vtp vtn vcm y1 y1_b vdda vssa comparator
 
 * -----------------------------------------------------------------------------
@@ -30,7 +30,7 @@ xcmp1    v1p v1n phi1 t t_en vtp vtn vcm y1 y1_b vdda vssa comparator
 * Comparator 2 is the same cell with its auxiliary pair held off, so both
 * comparators load and kick their integrators alike.
 xint2 v1p v1n v2p v2n y1 y1_b y2 y2_b vcmi vcm refp refn ib2
-+ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b pd vdda vssa integrator2
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b pd vssa vdda vdda vssa integrator2
 xcmp2 v2p v2n phi1 vssa vssa vtp vtn vcm y2 y2_b vdda vssa comparator
 
 * -----------------------------------------------------------------------------
