@@ -24,8 +24,10 @@ C {ipin.sym} -400 320 0 0 {name=p17 lab=phi2}
 C {ipin.sym} -400 340 0 0 {name=p18 lab=phi2_b}
 C {ipin.sym} -400 360 0 0 {name=p19 lab=phi2d}
 C {ipin.sym} -400 380 0 0 {name=p20 lab=phi2d_b}
-C {iopin.sym} -400 400 0 0 {name=p21 lab=vdda}
-C {iopin.sym} -400 420 0 0 {name=p22 lab=vssa}
+C {ipin.sym} -400 400 0 0 {name=p23 lab=wake}
+C {ipin.sym} -400 420 0 0 {name=p24 lab=wake_b}
+C {iopin.sym} -400 440 0 0 {name=p21 lab=vdda}
+C {iopin.sym} -400 460 0 0 {name=p22 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN_bottom_p l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=bp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=phi1}
@@ -226,3 +228,28 @@ T {Transfer switches, phi2} 2100 200 0 0 0.5 0.5 {}
 T {Calibration switches, phi1z} 2100 400 0 0 0.5 0.5 {}
 T {Reference switches, phi2d} 2100 600 0 0 0.5 0.5 {}
 T {Reference select, y and phi2d} 2100 800 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN_wake_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=lwk1d lab=sp}
+C {lab_pin.sym} -20 1600 0 0 {name=lwk1g lab=wake}
+C {lab_pin.sym} 20 1630 0 1 {name=lwk1s lab=vcmi}
+C {lab_pin.sym} 20 1600 0 1 {name=lwk1b lab=vssa}
+T {wake reset, puts the summing node on vcmi} 60 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1600 0 0 {name=MP_wake_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1630 0 1 {name=lwk2d lab=sp}
+C {lab_pin.sym} 480 1600 0 0 {name=lwk2g lab=wake_b}
+C {lab_pin.sym} 520 1570 0 1 {name=lwk2s lab=vcmi}
+C {lab_pin.sym} 520 1600 0 1 {name=lwk2b lab=vdda}
+T {PMOS half of the same gate} 560 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=MN_wake_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1570 0 1 {name=lwk3d lab=sn}
+C {lab_pin.sym} 980 1600 0 0 {name=lwk3g lab=wake}
+C {lab_pin.sym} 1020 1630 0 1 {name=lwk3s lab=vcmi}
+C {lab_pin.sym} 1020 1600 0 1 {name=lwk3b lab=vssa}
+T {wake reset, puts the summing node on vcmi} 1060 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=MP_wake_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1630 0 1 {name=lwk4d lab=sn}
+C {lab_pin.sym} 1480 1600 0 0 {name=lwk4g lab=wake_b}
+C {lab_pin.sym} 1520 1570 0 1 {name=lwk4s lab=vcmi}
+C {lab_pin.sym} 1520 1600 0 1 {name=lwk4b lab=vdda}
+T {PMOS half of the same gate} 1560 1640 0 0 0.2 0.2 {}
+T {Wake reset, summing nodes on vcmi} 2100 1600 0 0 0.5 0.5 {}

@@ -32,8 +32,10 @@ C {ipin.sym} -400 480 0 0 {name=p25 lab=phi2}
 C {ipin.sym} -400 500 0 0 {name=p26 lab=phi2_b}
 C {ipin.sym} -400 520 0 0 {name=p27 lab=phi2d}
 C {ipin.sym} -400 540 0 0 {name=p28 lab=phi2d_b}
-C {iopin.sym} -400 560 0 0 {name=p29 lab=vdda}
-C {iopin.sym} -400 580 0 0 {name=p30 lab=vssa}
+C {ipin.sym} -400 560 0 0 {name=p31 lab=wake}
+C {ipin.sym} -400 580 0 0 {name=p32 lab=wake_b}
+C {iopin.sym} -400 600 0 0 {name=p29 lab=vdda}
+C {iopin.sym} -400 620 0 0 {name=p30 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN_sample_p l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=xap}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=phi1d}
@@ -426,3 +428,28 @@ T {C2b and C2d, vcm in phi1d} 2100 400 0 0 0.5 0.5 {}
 T {C2b and C2d, references in phi2d} 2100 800 0 0 0.5 0.5 {}
 T {Reference select} 2100 1200 0 0 0.5 0.5 {}
 T {Shared plates b2, vcmi in phi1 and OTA2 inputs in phi2} 2100 2800 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MN_wake_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=lwk1d lab=s2p}
+C {lab_pin.sym} -20 3200 0 0 {name=lwk1g lab=wake}
+C {lab_pin.sym} 20 3230 0 1 {name=lwk1s lab=vcmi}
+C {lab_pin.sym} 20 3200 0 1 {name=lwk1b lab=vssa}
+T {wake reset, puts the summing node on vcmi} 60 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3200 0 0 {name=MP_wake_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 3230 0 1 {name=lwk2d lab=s2p}
+C {lab_pin.sym} 480 3200 0 0 {name=lwk2g lab=wake_b}
+C {lab_pin.sym} 520 3170 0 1 {name=lwk2s lab=vcmi}
+C {lab_pin.sym} 520 3200 0 1 {name=lwk2b lab=vdda}
+T {PMOS half of the same gate} 560 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=MN_wake_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3170 0 1 {name=lwk3d lab=s2n}
+C {lab_pin.sym} 980 3200 0 0 {name=lwk3g lab=wake}
+C {lab_pin.sym} 1020 3230 0 1 {name=lwk3s lab=vcmi}
+C {lab_pin.sym} 1020 3200 0 1 {name=lwk3b lab=vssa}
+T {wake reset, puts the summing node on vcmi} 1060 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3200 0 0 {name=MP_wake_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3230 0 1 {name=lwk4d lab=s2n}
+C {lab_pin.sym} 1480 3200 0 0 {name=lwk4g lab=wake_b}
+C {lab_pin.sym} 1520 3170 0 1 {name=lwk4s lab=vcmi}
+C {lab_pin.sym} 1520 3200 0 1 {name=lwk4b lab=vdda}
+T {PMOS half of the same gate} 1560 3240 0 0 0.2 0.2 {}
+T {Wake reset, summing nodes on vcmi} 2100 3200 0 0 0.5 0.5 {}
