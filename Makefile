@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl check tests signoff modulator clean FORCE
+.PHONY: all netlists rtl check tests signoff modulator crossings clean FORCE
 
 all: netlists rtl
 
@@ -53,6 +53,10 @@ check: all tests signoff
 
 modulator: netlists
 	signoff sim signoff/modulator.toml modulator --corner typ
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlists
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
-golden-mash comparator decision, t injection and offset
+golden-mash comparator decision, t following and offset
 * =============================================================================
-* comparator.sp    comparator decision, t injection and offset
+* comparator.sp    comparator decision, t following and offset
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -9,14 +9,14 @@ golden-mash comparator decision, t injection and offset
 * The clk pin rises at tclk + k period (decision k) and clock_gen makes phi1,
 * the comparator's clock, from it. t, t_en and the input move 0.2 ns after each
 * clk fall, as the engine launches t, which is about when phi1 falls. Decisions
-* 0 to 29 find the trip points, ten each with t = 1, t = 0 and t_en = 0. The
-* next 16 check that each decision follows its own t, and the last three are
-* 1 mV decisions around the trip point.
+* 0 to 9 find the trip point with t_en = 0. The next 16 check that each
+* decision follows its own t, and the last three are 1 mV decisions around the
+* trip point. The size of t has a bench of its own (tsize).
 .param period  = 12.5n
 .param tclk    = 3n
 .param tlaunch = 6.45n
 .param tread   = 5.5n
-.param first   = 30
+.param first   = 10
 .param count   = 16
 .param tstop   = {tclk + (first + count + 3) * period}
 
@@ -44,14 +44,14 @@ rpd   spd   pd   50
 vclk sclk 0 pulse(0 {vdd} {tclk - 25p} 50p 50p {period / 2 - 50p} {period})
 rclk sclk clk 50
 
-* t after the trip points is PRBS7 (x^7 + x^6 + 1, all-ones seed), bits 35 to 50
+* t after the trip point is PRBS7 (x^7 + x^6 + 1, all-ones seed), bits 35 to 50
 vt   st   0 pwl(
-+ 0n {vdd} 121.95n {vdd} 122n 0 396.95n 0 397n {vdd} 409.45n {vdd} 409.5n 0
-+ 446.95n 0 447n {vdd} 459.45n {vdd} 459.5n 0 471.95n 0 472n {vdd}
-+ 496.95n {vdd} 497n 0 521.95n 0 522n {vdd} 559.45n {vdd} 559.5n 0)
++ 0n 0 146.95n 0 147n {vdd} 159.45n {vdd} 159.5n 0
++ 196.95n 0 197n {vdd} 209.45n {vdd} 209.5n 0 221.95n 0 222n {vdd}
++ 246.95n {vdd} 247n 0 271.95n 0 272n {vdd} 309.45n {vdd} 309.5n 0)
 rt   st   t    50
 vten sten 0 pwl(
-+ 0n {vdd} 246.95n {vdd} 247n 0 371.95n 0 372n {vdd} 571.95n {vdd} 572n 0)
++ 0n 0 121.95n 0 122n {vdd} 321.95n {vdd} 322n 0)
 rten sten t_en 50
 
 * -----------------------------------------------------------------------------
@@ -62,17 +62,17 @@ rten sten t_en 50
 * against t, then 1 mV either side of zero. vtrimp and vtrimn add the
 * bisection's input, and later the measured offset, half on each side.
 vinp   sinp  0 pwl(
-+ 0n 0.6000 371.95n 0.6000 372n 0.6100 396.95n 0.6100 397n 0.5900
-+ 409.45n 0.5900 409.5n 0.6100 446.95n 0.6100 447n 0.5900 459.45n 0.5900
-+ 459.5n 0.6100 471.95n 0.6100 472n 0.5900 496.95n 0.5900 497n 0.6100
-+ 521.95n 0.6100 522n 0.5900 559.45n 0.5900 559.5n 0.6100 571.95n 0.6100
-+ 572n 0.5995 584.45n 0.5995 584.5n 0.6005 596.95n 0.6005 597n 0.5995)
++ 0n 0.6000 121.95n 0.6000 122n 0.6100 146.95n 0.6100 147n 0.5900
++ 159.45n 0.5900 159.5n 0.6100 196.95n 0.6100 197n 0.5900 209.45n 0.5900
++ 209.5n 0.6100 221.95n 0.6100 222n 0.5900 246.95n 0.5900 247n 0.6100
++ 271.95n 0.6100 272n 0.5900 309.45n 0.5900 309.5n 0.6100 321.95n 0.6100
++ 322n 0.5995 334.45n 0.5995 334.5n 0.6005 346.95n 0.6005 347n 0.5995)
 vinn   sinn  0 pwl(
-+ 0n 0.6000 371.95n 0.6000 372n 0.5900 396.95n 0.5900 397n 0.6100
-+ 409.45n 0.6100 409.5n 0.5900 446.95n 0.5900 447n 0.6100 459.45n 0.6100
-+ 459.5n 0.5900 471.95n 0.5900 472n 0.6100 496.95n 0.6100 497n 0.5900
-+ 521.95n 0.5900 522n 0.6100 559.45n 0.6100 559.5n 0.5900 571.95n 0.5900
-+ 572n 0.6005 584.45n 0.6005 584.5n 0.5995 596.95n 0.5995 597n 0.6005)
++ 0n 0.6000 121.95n 0.6000 122n 0.5900 146.95n 0.5900 147n 0.6100
++ 159.45n 0.6100 159.5n 0.5900 196.95n 0.5900 197n 0.6100 209.45n 0.6100
++ 209.5n 0.5900 221.95n 0.5900 222n 0.6100 246.95n 0.6100 247n 0.5900
++ 271.95n 0.5900 272n 0.6100 309.45n 0.6100 309.5n 0.5900 321.95n 0.5900
++ 322n 0.6005 334.45n 0.6005 334.5n 0.5995 346.95n 0.5995 347n 0.6005)
 vtrimp sinpt sinp 0
 vtrimn sinnt sinn 0
 rinp   sinpt inp  1k
@@ -120,24 +120,19 @@ xlp2db phi2d_b vssa cparasitic c=40f
 * Analysis and figures
 * -----------------------------------------------------------------------------
 * One transient. It stops 0.2 ns after the clk fall of each of decisions 0 to
-* 29, reads that decision and sets the input of the next, so each trip point is
-* found by nine halvings of its bracket after one decision to settle the mode.
-* The trim steps at the stop, and the 1 kohm and 0.45 pF give it a 0.45 ns
-* edge at the comparator. The t brackets hold their trip points at every
-* corner with 50 mV to spare.
+* 9, reads that decision and sets the input of the next, so the trip point is
+* found by nine halvings of its bracket after one decision to settle. The trim
+* steps at the stop, and the 1 kohm and 0.45 pF give it a 0.45 ns edge at the
+* comparator.
 .save v(clk) v(phi1) v(y)
 
 .control
 let half = vdd / 2
 set half = "$&half"
-* compose reads 0.1 -0.016 as one difference, so negative entries are bracketed
-compose bracket_lo values (-0.22) 0.1 (-0.016)
-compose bracket_hi values (-0.1) 0.22 0.016
-let trips = vector(3)
-
-* trip points with t = 1, t = 0 and t_en = 0
-let lo  = bracket_lo[0]
-let hi  = bracket_hi[0]
+* trip point with t_en = 0
+let lo  = -0.016
+let hi  = 0.016
+let trip = 0
 let mid = (lo + hi) / 2
 let side = mid / 2
 let nside = -side
@@ -149,26 +144,17 @@ tran 50p $&tstop
 
 let k = 0
 while k < first
-  let mode = floor(k / 10)
-  let step = k - 10 * mode
   let last = length(v(y)) - 1
-  if step > 0
+  if k > 0
     if v(y)[last] > half
       let hi = mid
     else
       let lo = mid
     end
   end
-  if step = 9
-    let trips[mode] = (lo + hi) / 2
-    if mode < 2
-      let lo = bracket_lo[mode + 1]
-      let hi = bracket_hi[mode + 1]
-    end
-  end
   let mid = (lo + hi) / 2
   if k = first - 1
-    let mid = trips[2]
+    let trip = mid
   end
   let side = mid / 2
   let nside = -side
@@ -204,15 +190,13 @@ let tfrom = tfrom + period
 meas tran tfall trig v(phi1) val=$half td=$&tfrom rise=1 targ v(y) val=$half td=$&tfrom fall=1
 
 let t_follow_errors = errors
-let t_in_mv         = (trips[1] - trips[0]) / 2 * 1000
-let offset_mv       = trips[2] * 1000
+let offset_mv       = trip * 1000
 let decision_ns     = trise * 1e9
 if tfall > trise
   let decision_ns = tfall * 1e9
 end
 let clk_to_y_ns     = tpin * 1e9
 echo "t_follow_errors = $&t_follow_errors"
-echo "t_in_mv = $&t_in_mv"
 echo "offset_mv = $&offset_mv"
 echo "decision_ns = $&decision_ns"
 echo "clk_to_y_ns = $&clk_to_y_ns"

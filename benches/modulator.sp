@@ -10,15 +10,19 @@ golden-mash whole modulator from a supply ramp at half-scale DC
 * -----------------------------------------------------------------------------
 * The clock rises at tclk + k period. y1 is read 6 ns after each rise, in the
 * middle of its hold, and the integrator common mode 11.5 ns after, late in
-* phi2. Period 88 is the first whole one after the ramp and 1 us.
+* phi2. The density window opens at period 40, once the loop has settled, and
+* the start-up read falls inside it at period 88, the first whole period after
+* the ramp and 1 us.
 .param period       = 12.5n
 .param tclk         = 0.5n
 .param tramp        = 100n
-.param first_period = 88
+.param first_period = 40
+.param start_period = 88
 .param count        = 256
 .param input_fs     = 0.5
 .param y1_first     = {tclk + first_period * period + 6n}
 .param cm_first     = {tclk + first_period * period + 11.5n}
+.param cm_start     = {tclk + start_period * period + 11.5n}
 .param tstop        = {tclk + (first_period + count) * period + 1n}
 
 .csparam period   = {period}
@@ -27,6 +31,7 @@ golden-mash whole modulator from a supply ramp at half-scale DC
 .csparam vdd      = {vdd}
 .csparam y1_first = {y1_first}
 .csparam cm_first = {cm_first}
+.csparam cm_start = {cm_start}
 
 * -----------------------------------------------------------------------------
 * Supplies and references
@@ -73,10 +78,10 @@ xly2 y2 0 cparasitic c=10f
 * Analysis and figures
 * -----------------------------------------------------------------------------
 .save v(y1) v(xmac.v1p) v(xmac.v1n) i(vdda)
-* Relax reltol to 1e-3 for the whole macro, which halves its time points and
-* keeps each run near the CPU budget. The figures are counts of bits and a
-* common mode read to 1 mV, which 1e-3 resolves.
-.option reltol=1e-3
+* Relax reltol to 2e-3 and trtol to 20 for the whole macro, which together
+* with trap and KLU halve its time points. The figures are counts of bits and
+* a common mode read to 1 mV against a 10 mV limit.
+.option reltol=2e-3 trtol=20 method=trap klu
 .tran 0.25n {tstop} 0 1n uic
 
 .csparam window_end = {y1_first + count * period}
@@ -85,6 +90,7 @@ xly2 y2 0 cparasitic c=10f
 * in batch mode runs the whole transient a second time.
 .control
 run
+rusage all
 meas tran idd_avg avg i(vdda) from=$&y1_first to=$&window_end
 let power_mw = -idd_avg * vdd * 1000
 print power_mw
@@ -94,7 +100,7 @@ echo "input_fs $&input_fs" >> modulator_params.txt
 echo "vdd $&vdd" >> modulator_params.txt
 echo "y1_first $&y1_first" >> modulator_params.txt
 echo "cm_first $&cm_first" >> modulator_params.txt
-echo "cm_start $&cm_first" >> modulator_params.txt
+echo "cm_start $&cm_start" >> modulator_params.txt
 linearize v(y1) v(xmac.v1p) v(xmac.v1n)
 set wr_singlescale
 set wr_vecnames

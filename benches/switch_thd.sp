@@ -6,13 +6,14 @@ golden-mash sampled-value THD of the bootstrapped switch pair
 * -----------------------------------------------------------------------------
 * Timing and tone
 * -----------------------------------------------------------------------------
-* 7 periods in 512 samples at 80 MHz is 1.09375 MHz, coherent, so the post
-* step needs no window. -1 dBFS is 0.535 V peak differential on FS = 0.6 V.
+* One period in 73 samples at 80 MHz is 1.0959 MHz, coherent, so the post
+* step needs no window, and 73 being prime keeps every harmonic on a bin of
+* its own. -1 dBFS is 0.535 V peak differential on FS = 0.6 V.
 .param period    = 12.5n
 .param tclk      = 0.5n
 .param lead      = 8
-.param samples   = 512
-.param tone      = {7 / (samples * period)}
+.param samples   = 73
+.param tone      = {1 / (samples * period)}
 .param amplitude = {0.535 / 2}
 .param tstop     = {tclk + (lead + samples + 1) * period}
 

@@ -16,31 +16,31 @@ C {opin.sym} -400 160 0 0 {name=p9 lab=y}
 C {opin.sym} -400 180 0 0 {name=p10 lab=y_b}
 C {iopin.sym} -400 200 0 0 {name=p11 lab=vdda}
 C {iopin.sym} -400 220 0 0 {name=p12 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vssa}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {tail switch, on while clk is high; half the 16 um of input devices it serves, for a fast first integration} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, twice the pair width, for a 1 mV decision within 1 ns at slow_cold} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=dp}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vssa}
-T {main pair, 4 um for about 5 mV offset sigma and a decision under 1 ns at 1 mV} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, wide for a fast common-mode fall at 1.08 V and -40 C} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=dn}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vssa}
 T {main pair, as M1} 1060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MA1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MA1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=dp}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=auxp}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=vssa}
-T {auxiliary pair, a copy of the main pair, so the input-referred t tracks vtp - vtn over corners (0.9 of it, the tail kick on the aux gates takes the rest)} 1560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MA2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {auxiliary pair, equal to the input pair so t tracks the ladder step} 1560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MA2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=dn}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=auxn}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=tail}
@@ -58,13 +58,13 @@ C {lab_pin.sym} 980 200 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} 1020 230 0 1 {name=l27 lab=dn}
 C {lab_pin.sym} 1020 200 0 1 {name=l28 lab=vssa}
 T {NMOS cross-coupled pair, as M3} 1060 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} 1480 200 0 0 {name=l30 lab=outp}
 C {lab_pin.sym} 1520 170 0 1 {name=l31 lab=vdda}
 C {lab_pin.sym} 1520 200 0 1 {name=l32 lab=vdda}
-T {PMOS cross-coupled pair, restores the winning output to vdda} 1560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS of the latch, small to keep the regenerating nodes light} 1560 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=outn}
 C {lab_pin.sym} 20 370 0 1 {name=l35 lab=vdda}
@@ -94,36 +94,36 @@ C {lab_pin.sym} -20 600 0 0 {name=l50 lab=clk}
 C {lab_pin.sym} 20 570 0 1 {name=l51 lab=vdda}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vdda}
 T {drain precharge, as MR3} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l53 lab=latch_set}
 C {lab_pin.sym} 480 600 0 0 {name=l54 lab=outn}
 C {lab_pin.sym} 520 630 0 1 {name=l55 lab=vssa}
 C {lab_pin.sym} 520 600 0 1 {name=l56 lab=vssa}
-T {set inverter; equal widths put its threshold near 0.5 V, under the 0.55 to 0.6 V dip of the losing output} 560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter, threshold raised so it fires as the losing side falls} 560 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 1 {name=l57 lab=latch_set}
 C {lab_pin.sym} 980 600 0 0 {name=l58 lab=outn}
 C {lab_pin.sym} 1020 570 0 1 {name=l59 lab=vdda}
 C {lab_pin.sym} 1020 600 0 1 {name=l60 lab=vdda}
 T {set inverter pull-up, no wider than the NMOS, to keep the threshold low} 1060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l61 lab=latch_reset}
 C {lab_pin.sym} 1480 600 0 0 {name=l62 lab=outp}
 C {lab_pin.sym} 1520 630 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 1520 600 0 1 {name=l64 lab=vssa}
 T {reset inverter; both outputs see the same load whatever the latch holds} 1560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MI4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l65 lab=latch_reset}
 C {lab_pin.sym} -20 800 0 0 {name=l66 lab=outp}
 C {lab_pin.sym} 20 770 0 1 {name=l67 lab=vdda}
 C {lab_pin.sym} 20 800 0 1 {name=l68 lab=vdda}
 T {reset inverter pull-up} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=ML1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=ML1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 770 0 1 {name=l69 lab=lq}
 C {lab_pin.sym} 480 800 0 0 {name=l70 lab=latch_reset}
 C {lab_pin.sym} 520 830 0 1 {name=l71 lab=vssa}
 C {lab_pin.sym} 520 800 0 1 {name=l72 lab=vssa}
-T {NOR latch, reset input} 560 840 0 0 0.2 0.2 {}
+T {reset input of the NOR latch, wide for a fast fall of lq} 560 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=ML2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l73 lab=lq}
 C {lab_pin.sym} 980 800 0 0 {name=l74 lab=lq_b}
@@ -142,12 +142,12 @@ C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=lq_b}
 C {lab_pin.sym} 20 970 0 1 {name=l83 lab=vdda}
 C {lab_pin.sym} 20 1000 0 1 {name=l84 lab=vdda}
 T {NOR latch feedback pull-up} 60 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=ML5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=ML5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 970 0 1 {name=l85 lab=lq_b}
 C {lab_pin.sym} 480 1000 0 0 {name=l86 lab=latch_set}
 C {lab_pin.sym} 520 1030 0 1 {name=l87 lab=vssa}
 C {lab_pin.sym} 520 1000 0 1 {name=l88 lab=vssa}
-T {NOR latch, set input} 560 1040 0 0 0.2 0.2 {}
+T {set input of the NOR latch, wide for a fast fall of lq_b} 560 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=ML6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l89 lab=lq_b}
 C {lab_pin.sym} 980 1000 0 0 {name=l90 lab=lq}
@@ -166,30 +166,6 @@ C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=lq}
 C {lab_pin.sym} 20 1170 0 1 {name=l99 lab=vdda}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=vdda}
 T {NOR latch feedback pull-up} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 1 {name=l101 lab=y}
-C {lab_pin.sym} 480 1200 0 0 {name=l102 lab=lq_b}
-C {lab_pin.sym} 520 1230 0 1 {name=l103 lab=vssa}
-C {lab_pin.sym} 520 1200 0 1 {name=l104 lab=vssa}
-T {y buffer, drives about 30 fF of pin and DAC gating within 100 ps} 560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1230 0 1 {name=l105 lab=y}
-C {lab_pin.sym} 980 1200 0 0 {name=l106 lab=lq_b}
-C {lab_pin.sym} 1020 1170 0 1 {name=l107 lab=vdda}
-C {lab_pin.sym} 1020 1200 0 1 {name=l108 lab=vdda}
-T {y buffer pull-up, twice the NMOS width for equal edges} 1060 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 1 {name=l109 lab=y_b}
-C {lab_pin.sym} 1480 1200 0 0 {name=l110 lab=lq}
-C {lab_pin.sym} 1520 1230 0 1 {name=l111 lab=vssa}
-C {lab_pin.sym} 1520 1200 0 1 {name=l112 lab=vssa}
-T {y_b buffer, as MB1} 1560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MB4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=l113 lab=y_b}
-C {lab_pin.sym} -20 1400 0 0 {name=l114 lab=lq}
-C {lab_pin.sym} 20 1370 0 1 {name=l115 lab=vdda}
-C {lab_pin.sym} 20 1400 0 1 {name=l116 lab=vdda}
-T {y_b buffer pull-up, as MB2} 60 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 1 {name=l117 lab=tb}
 C {lab_pin.sym} 480 1400 0 0 {name=l118 lab=t}
@@ -358,6 +334,64 @@ C {lab_pin.sym} -20 2800 0 0 {name=l226 lab=t_en}
 C {lab_pin.sym} 20 2770 0 1 {name=l227 lab=vcm}
 C {lab_pin.sym} 20 2800 0 1 {name=l228 lab=vdda}
 T {t_en = 0, auxn to vcm} 60 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=lmb10 lab=y}
+C {lab_pin.sym} -20 3000 0 0 {name=lmb11 lab=latch_reset}
+C {lab_pin.sym} 20 3030 0 1 {name=lmb12 lab=vssa}
+C {lab_pin.sym} 20 3000 0 1 {name=lmb13 lab=vssa}
+T {y falls as soon as reset arrives, one gate after the inverter} 60 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3000 0 0 {name=MB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2970 0 1 {name=lmb20 lab=y}
+C {lab_pin.sym} 480 3000 0 0 {name=lmb21 lab=lq_b}
+C {lab_pin.sym} 520 3030 0 1 {name=lmb22 lab=vssa}
+C {lab_pin.sym} 520 3000 0 1 {name=lmb23 lab=vssa}
+T {holds y low while the latch holds reset} 560 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3000 0 0 {name=MB3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3030 0 1 {name=lmb30 lab=y}
+C {lab_pin.sym} 980 3000 0 0 {name=lmb31 lab=latch_reset}
+C {lab_pin.sym} 1020 2970 0 1 {name=lmb32 lab=y_stack}
+C {lab_pin.sym} 1020 3000 0 1 {name=lmb33 lab=vdda}
+T {series pull-up of the output NOR, drives about 30 fF} 1060 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3000 0 0 {name=MB4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3030 0 1 {name=lmb40 lab=y_stack}
+C {lab_pin.sym} 1480 3000 0 0 {name=lmb41 lab=lq_b}
+C {lab_pin.sym} 1520 2970 0 1 {name=lmb42 lab=vdda}
+C {lab_pin.sym} 1520 3000 0 1 {name=lmb43 lab=vdda}
+T {pull-up, on once lq_b has fallen} 1560 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=lmb50 lab=y_b}
+C {lab_pin.sym} -20 3200 0 0 {name=lmb51 lab=latch_set}
+C {lab_pin.sym} 20 3230 0 1 {name=lmb52 lab=vssa}
+C {lab_pin.sym} 20 3200 0 1 {name=lmb53 lab=vssa}
+T {y_b falls as soon as set arrives} 60 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=MB6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 3170 0 1 {name=lmb60 lab=y_b}
+C {lab_pin.sym} 480 3200 0 0 {name=lmb61 lab=lq}
+C {lab_pin.sym} 520 3230 0 1 {name=lmb62 lab=vssa}
+C {lab_pin.sym} 520 3200 0 1 {name=lmb63 lab=vssa}
+T {holds y_b low while the latch holds set} 560 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3200 0 0 {name=MB7 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3230 0 1 {name=lmb70 lab=y_b}
+C {lab_pin.sym} 980 3200 0 0 {name=lmb71 lab=latch_set}
+C {lab_pin.sym} 1020 3170 0 1 {name=lmb72 lab=y_b_stack}
+C {lab_pin.sym} 1020 3200 0 1 {name=lmb73 lab=vdda}
+T {series pull-up of the output NOR} 1060 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3200 0 0 {name=MB8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3230 0 1 {name=lmb80 lab=y_b_stack}
+C {lab_pin.sym} 1480 3200 0 0 {name=lmb81 lab=lq}
+C {lab_pin.sym} 1520 3170 0 1 {name=lmb82 lab=vdda}
+C {lab_pin.sym} 1520 3200 0 1 {name=lmb83 lab=vdda}
+T {pull-up, on once lq has fallen} 1560 3240 0 0 0.2 0.2 {}
+T {Output NOR gates, each output one gate after its own latch input} 2100 3000 0 0 0.5 0.5 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CAUXP model=cap_cmim w=14.14u l=14.14u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3370 0 1 {name=lcauxpa lab=auxp}
+C {lab_pin.sym} 0 3430 0 1 {name=lcauxpb lab=vssa}
+T {holds the auxiliary gate against the tail's kick at the clock edge, 300 fF} 60 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 3400 0 0 {name=CAUXN model=cap_cmim w=14.14u l=14.14u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 3370 0 1 {name=lcauxna lab=auxn}
+C {lab_pin.sym} 500 3430 0 1 {name=lcauxnb lab=vssa}
+T {as CAUXP} 560 3440 0 0 0.2 0.2 {}
+T {Auxiliary gate decoupling} 2100 3400 0 0 0.5 0.5 {}
 T {=============================================================================} -400 -80 0 0 0.3 0.3 {}
 T {comparator.sch    StrongARM comparator with auxiliary pair and SR latch} -400 -110 0 0 0.3 0.3 {}
 T {=============================================================================} -400 -140 0 0 0.3 0.3 {}

@@ -6,8 +6,8 @@ package require math::fourier
 
 namespace eval thd {
     variable samples_file  held_samples.txt
-    variable record_length 512
-    variable cycles        7
+    variable record_length 73
+    variable cycles        1
     variable harmonics     {2 3 4 5 6 7 8 9}
     variable floor_dbc     -300.0
 }

@@ -123,7 +123,7 @@ file mkdir $work
 set good [file join $work thd_h2_minus60.txt]
 set channel [open $good w]
 puts $channel "* held differential samples"
-foreach value [tone 512 7 0.27 0.0 {2 -60}] {
+foreach value [tone 73 1 0.27 0.0 {2 -60}] {
     puts $channel [format %.9e $value]
 }
 close $channel
@@ -144,6 +144,6 @@ check_fails missing_file    ""                                  "*no sample file
 check_fails empty_file      [file join $cases thd_empty.txt]    "*no samples*"
 check_fails garbled_line    [file join $cases thd_garbled.txt]  "*line 4*"
 check_fails nan_line        [file join $cases thd_nan.txt]      "*line 2*"
-check_fails short_record    [file join $cases thd_short.txt]    "*expected 512*found 100*"
+check_fails short_record    [file join $cases thd_short.txt]    "*expected 73*found 100*"
 
 exit [expr {$failures > 0}]

@@ -1,0 +1,97 @@
+# =============================================================================
+# calibration_test.tcl    known-answer tests of the calibration figures
+# =============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts calibration_post.tcl]
+set cases [file join $root tests cases]
+source [file join $root tests check.tcl]
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+proc fails {script pattern} {
+    expr {[catch {uplevel 1 $script} message] && [string match $pattern $message]}
+}
+
+proc scratch {} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        calibration_test_[pid]_[incr ::scratch_count]]
+    file mkdir $folder
+    return $folder
+}
+
+proc write {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# -----------------------------------------------------------------------------
+# Synthetic run
+# -----------------------------------------------------------------------------
+
+# v1 follows v1 = pole v1 - step s + leak u each period, where s is +1 or -1
+# from a pseudo-random t and u a sine in FS. Each value is held over its
+# period, so every read time of the post script finds it.
+proc calibration_case {step leak {pole 0.93} {toggle 1}} {
+    set folder [scratch]
+    set period 12.5e-9
+    set tclk 0.5e-9
+    set first_period 4
+    set count 60
+    write [file join $folder calibration_params.txt] \
+        "period $period\ntclk $tclk\nfirst_period $first_period\ncount $count\nvdd 1.2\nfull_scale 0.6\nr1 0.5\n"
+
+    set state 0x7f
+    set v1 0.0
+    set text "time v(t) v(y1) v(vinp) v(vinn) v(xmac.v1p) v(xmac.v1n)\n"
+    for {set k 0} {$k < $first_period + $count + 1} {incr k} {
+        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7f}]
+        set sign [expr {$bit ? 1.0 : -1.0}]
+        set input [expr {0.89 * sin(2 * 3.14159265 * $k / 73.0)}]
+        set v1 [expr {$pole * $v1 - $step * $sign + $leak * $input}]
+        set y1 [expr {$toggle ? $bit : 0}]
+        set start [expr {$tclk + $k * $period}]
+        foreach offset {0.0 12.4e-9} {
+            append text [format "%.6e %g %g %.9g %.9g %.9g %.9g\n" [expr {$start + $offset}] \
+                [expr {1.2 * $bit}] [expr {1.2 * $y1}] \
+                [expr {0.6 + 0.15 * $input}] [expr {0.6 - 0.15 * $input}] \
+                [expr {0.6 + $v1 / 2}] [expr {0.6 - $v1 / 2}]]
+        }
+    }
+    write [file join $folder calibration_samples.txt] $text
+    return [calibration::figures $folder]
+}
+
+# -----------------------------------------------------------------------------
+# Cases
+# -----------------------------------------------------------------------------
+
+# Full-scale input is 0.6 V differential here, 0.3 V at the 0.15 V per side used
+set figures [calibration_case 0.3 0.0]
+check calibration_step_300mv [near [dict get $figures t_step_mv] 300.0 1e-3] $figures
+check calibration_no_leak    [near [dict get $figures input_leak_fs] 0.0 1e-6] $figures
+
+set figures [calibration_case 0.15 0.003]
+check calibration_step_half  [near [dict get $figures t_step_mv] 150.0 1e-3] $figures
+check calibration_leak_1pct  [near [dict get $figures input_leak_fs] [expr {0.003 / 0.3 * 0.89}] 1e-5] $figures
+
+set figures [calibration_case -0.3 -0.003]
+check calibration_step_sign  [near [dict get $figures t_step_mv] -300.0 1e-3] $figures
+check calibration_leak_sign  [near [dict get $figures input_leak_fs] [expr {0.003 / 0.3 * 0.89}] 1e-5] $figures
+
+check calibration_stuck_fails [fails {calibration_case 0.3 0.0 0.93 0} "*never toggles*"]
+
+set folder [scratch]
+check calibration_missing_fails [fails {calibration::figures $folder} "no file*"]
+write [file join $folder calibration_params.txt] \
+    "period 12.5e-9\ntclk 0.5e-9\nfirst_period 4\ncount 60\nvdd 1.2\nfull_scale 0.6\nr1 0.5\n"
+file copy [file join $cases garbled_samples.txt] [file join $folder calibration_samples.txt]
+check calibration_garbled_fails [fails {calibration::figures $folder} "*is not a number*"]
+write [file join $folder calibration_params.txt] "period 12.5e-9\nr1 half\n"
+check calibration_bad_parameter [fails {calibration::figures $folder} "*cannot read*"]
+
+check least_squares_too_few [fails {calibration::least_squares {{1 2}} {3}} "*too few*"]
+check least_squares_singular [fails {calibration::least_squares {{1 1} {2 2} {3 3} {4 4}} {1 2 3 4}} "*not independent*"]
