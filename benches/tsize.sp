@@ -8,13 +8,13 @@ golden-mash injected t referred to the comparator input
 * -----------------------------------------------------------------------------
 * phi1, the comparator's clock, rises at tclk + k period (decision k). t and
 * the input move 0.2 ns after phi1 falls, while the comparator is in reset.
-* Decisions 0 to 9 find the trip point with t = 1 and decisions 10 to 19 the
+* Decisions 0 to 10 find the trip point with t = 1 and decisions 11 to 21 the
 * trip point with t = 0. t referred to the input is half their difference, so
-* the offset drops out.
+* the offset drops out, and a t of the wrong sign reads negative.
 .param period  = 12.5n
 .param tclk    = 1n
 .param tlaunch = 6.45n
-.param count   = 20
+.param count   = 22
 .param tstop   = {tclk + count * period}
 
 .csparam period  = {period}
@@ -41,8 +41,8 @@ vphi1 sphi1 0 pulse(0 {vdd} {tclk - 25p} 50p 50p {period / 2 - 250p} {period})
 rphi1 sphi1 phi1 100
 xlphi phi1  vssa cparasitic c=65f
 
-vt   st   0 pwl(0 {vdd} {tclk + 10 * period - period + tlaunch} {vdd}
-+                  {tclk + 10 * period - period + tlaunch + 50p} 0)
+vt   st   0 pwl(0 {vdd} {tclk + 10 * period + tlaunch} {vdd}
++                  {tclk + 10 * period + tlaunch + 50p} 0)
 rt   st   t    50
 vten sten 0 {vdd}
 rten sten t_en 50
@@ -74,22 +74,20 @@ xlyb  y_b  vssa cparasitic c=30f
 * Analysis and figures
 * -----------------------------------------------------------------------------
 * One transient. It stops 0.2 ns after phi1 falls in each decision, reads that
-* decision and sets the input of the next, so each trip point is found by nine
-* halvings of its bracket after one decision to settle. The brackets hold
-* their trip points at every corner with 50 mV to spare.
+* decision and sets the input of the next, so each trip point is found by ten
+* halvings of its bracket, 0.6 mV wide at the end, after one decision to
+* settle. The bracket spans both signs of t with 130 mV to spare.
 .save v(y)
 .option method=trap klu
 
 .control
 set num_threads=1
 let half = vdd / 2
-* compose reads 0.1 -0.016 as one difference, so negative entries are bracketed
-compose bracket_lo values (-0.22) 0.1
-compose bracket_hi values (-0.1) 0.22
+let bracket = 0.3
 let trips = vector(2)
 
-let lo  = bracket_lo[0]
-let hi  = bracket_hi[0]
+let lo  = -bracket
+let hi  = bracket
 let mid = (lo + hi) / 2
 let side = mid / 2
 let nside = -side
@@ -101,8 +99,8 @@ tran 50p $&tstop
 
 let k = 0
 while k < count
-  let mode = floor(k / 10)
-  let step = k - 10 * mode
+  let mode = floor(k / 11)
+  let step = k - 11 * mode
   let last = length(v(y)) - 1
   if step > 0
     if v(y)[last] > half
@@ -111,12 +109,10 @@ while k < count
       let lo = mid
     end
   end
-  if step = 9
+  if step = 10
     let trips[mode] = (lo + hi) / 2
-    if mode < 1
-      let lo = bracket_lo[1]
-      let hi = bracket_hi[1]
-    end
+    let lo = -bracket
+    let hi = bracket
   end
   let mid = (lo + hi) / 2
   let side = mid / 2
@@ -132,18 +128,12 @@ while k < count
   let k = k + 1
 end
 
-* A trip point on a bracket's edge means the bracket missed it
+* A trip point on the bracket's edge means the bracket missed it
 let edge = 0
-if abs(trips[0] - bracket_lo[0]) < 1m
+if abs(trips[0]) > bracket - 1m
   let edge = 1
 end
-if abs(trips[0] - bracket_hi[0]) < 1m
-  let edge = 1
-end
-if abs(trips[1] - bracket_lo[1]) < 1m
-  let edge = 1
-end
-if abs(trips[1] - bracket_hi[1]) < 1m
+if abs(trips[1]) > bracket - 1m
   let edge = 1
 end
 let t_in_mv = (trips[1] - trips[0]) / 2 * 1000
