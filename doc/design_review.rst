@@ -9,9 +9,10 @@ golden-mash design review of the plan
 1 First review
 ==============
 
-The plan was reviewed against the specification before any circuit was drawn. The
-reviewers worked concrete cases through it by hand (headroom, range, stability and
-start-up at the worst corner, the logic's sequences, the CPU time of the longest run).
+The plan was reviewed against the specification before any circuit was drawn.
+Concrete cases were worked through the plan by reading and calculation (headroom,
+range, stability and start-up at the worst corner, the logic's sequences, the CPU time
+of the longest run).
 Each finding below gives the failing case, its severity, the fix now in the plan, and
 the bench or run that covers it. A row that names a part not built yet stands in
 signoff/pending until that part lands.
@@ -110,7 +111,7 @@ signoff/pending until that part lands.
 2 Second review
 ===============
 
-A second review worked six more cases through the plan by reading alone. Each held
+A second review worked six more cases through the plan by reading and calculation. Each held
 for the plan. The table below gives what was done about each, and where the case is
 covered now or which listed part will cover it.
 

@@ -72,9 +72,11 @@ proc calibration::least_squares {rows targets} {
 # Figures from one run folder
 # -----------------------------------------------------------------------------
 
-# Each period's change of v1 is fitted as a + b s + c u + d v1, with s = +1 or
-# -1 for t and u the input in FS. b is the DAC step that t makes, and c the
-# input that still reaches Cs1, which is r1 FS in operation.
+# Each period's change of v1 is fitted twice, with v1, the input u in FS and a
+# constant as regressors. With s = +1 or -1 for t beside them, the coefficient
+# of s is the step that t makes through the decisions it changes. With y1's
+# sign in place of s, the fit holds the whole DAC step, so the coefficient of
+# u is the input that still reaches Cs1, which is r1 FS in operation.
 proc calibration::figures {folder} {
     set parameters [waveform::read_parameters [file join $folder calibration_params.txt] \
         {period tclk first_period count vdd full_scale r1}]
@@ -92,35 +94,42 @@ proc calibration::figures {folder} {
     # Per-period samples, from the period before the first one fitted
     set first [expr {$start - $period}]
     set length [expr {$count + 1}]
-    set t_bits [waveform::bits [waveform::per_period $times [dict get $table v(t)] $first $period $length] \
-        [expr {$vdd / 2.0}]]
+    set threshold [expr {$vdd / 2.0}]
+    set t_bits [waveform::bits [waveform::per_period $times [dict get $table v(t)] \
+        $first $period $length] $threshold]
     set y1_bits [waveform::bits [waveform::per_period $times [dict get $table v(y1)] \
-        [expr {$first + 6e-9}] $period $length] [expr {$vdd / 2.0}]]
-    set v1p [waveform::per_period $times [dict get $table v(xmac.v1p)] [expr {$first + 11.5e-9}] $period $length]
-    set v1n [waveform::per_period $times [dict get $table v(xmac.v1n)] [expr {$first + 11.5e-9}] $period $length]
-    set inp [waveform::per_period $times [dict get $table v(vinp)] [expr {$first + 5.9e-9}] $period $length]
-    set inn [waveform::per_period $times [dict get $table v(vinn)] [expr {$first + 5.9e-9}] $period $length]
+        [expr {$first + 6e-9}] $period $length] $threshold]
+    set late [expr {$first + 11.5e-9}]
+    set v1p [waveform::per_period $times [dict get $table v(xmac.v1p)] $late $period $length]
+    set v1n [waveform::per_period $times [dict get $table v(xmac.v1n)] $late $period $length]
+    set sampled [expr {$first + 5.9e-9}]
+    set inp [waveform::per_period $times [dict get $table v(vinp)] $sampled $period $length]
+    set inn [waveform::per_period $times [dict get $table v(vinn)] $sampled $period $length]
     if {[waveform::toggles $y1_bits] == 0} {
         error "y1 never toggles, so the loop is not running"
     }
 
     # Regression rows
-    set rows {}
+    set t_rows {}
+    set y1_rows {}
     set targets {}
     set amplitude 0.0
     for {set k 1} {$k < $length} {incr k} {
         set previous [expr {[lindex $v1p [expr {$k - 1}]] - [lindex $v1n [expr {$k - 1}]]}]
         set present [expr {[lindex $v1p $k] - [lindex $v1n $k]}]
-        set sign [expr {[lindex $t_bits $k] ? 1.0 : -1.0}]
+        set t_sign [expr {[lindex $t_bits $k] ? 1.0 : -1.0}]
+        set y1_sign [expr {[lindex $y1_bits $k] ? 1.0 : -1.0}]
         set input [expr {([lindex $inp $k] - [lindex $inn $k]) / $full_scale}]
         set amplitude [expr {max($amplitude, abs($input))}]
-        lappend rows [list 1.0 $sign $input $previous]
+        lappend t_rows [list 1.0 $t_sign $input $previous]
+        lappend y1_rows [list 1.0 $y1_sign $input $previous]
         lappend targets [expr {$present - $previous}]
     }
-    lassign [calibration::least_squares $rows $targets] offset step leak pole
+    set t_step [lindex [calibration::least_squares $t_rows $targets] 1]
+    set leak [lindex [calibration::least_squares $y1_rows $targets] 2]
 
     return [dict create \
-        t_step_mv     [expr {-1000.0 * $step}] \
+        t_step_mv     [expr {-1000.0 * $t_step}] \
         input_leak_fs [expr {abs($leak) / ($r1 * $full_scale) * $amplitude}]]
 }
 
