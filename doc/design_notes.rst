@@ -157,3 +157,50 @@ At slow_cold the powercycle run stops about 300 ns after the second release of p
 with a time step too small at node refp. The same node held up the operating point of
 the first THD bench at slow_cold. The cause is not found yet, so the wakeup row has no
 figure at that corner.
+
+1.18 Comparator decision at slow_cold
+-------------------------------------
+
+A 1 mV decision took 1.37 ns at slow_cold against the 1 ns row. Four gates stood
+between the StrongARM and y (inverter, both NOR gates of the latch, output buffer),
+and the common-mode fall of the StrongARM's outputs was slow at 1.08 V and -40 C.
+Five attempts were run on a one-comparator deck at slow_cold: a front end (tail,
+input and auxiliary pairs) twice as wide gave 1.19 ns, three times as wide 1.12 ns,
+and a raised inverter threshold with a smaller latch PMOS 1.10 ns. The output buffers
+were then replaced by NOR gates, each driven by its own latch input and the latch
+output of the other side, so that each edge of y comes one gate after the inverter
+(1.00 ns), and a front end four times as wide gave 0.95 ns. The comparator bench
+now reads 0.96 ns at slow_cold (schematic).
+
+1.19 Auxiliary gates kicked by the wider pair
+---------------------------------------------
+
+With the auxiliary pair four times as wide, the injected t fell from 155 mV to 113 mV
+at typ, under the 138 mV idle swing, because the tail's fall at the clock edge pulls
+the auxiliary gates down through four times the gate capacitance, and the
+transmission gates from the ladder restore them too slowly. A 300 fF cap_cmim now
+holds each auxiliary gate, and t reads 167 mV at typ (tsize bench, schematic).
+
+1.20 Input leak read from an incomplete fit
+-------------------------------------------
+
+The first calibration post script fitted each period's change of v1 on t, the input
+and v1 alone, and read 0.066 FS of input reaching Cs1 at typ. The decision, which
+follows v1 as well as t, was left out of the fit, and its error correlated with the
+input by chance over 76 periods. The input leak is now fitted with y1's sign as a
+regressor and reads 0.00087 FS, while the step that t makes is still fitted on t.
+
+1.21 Calibration run stopped under trap
+---------------------------------------
+
+Under trap the calibration run stopped at typ with a time step too small at node refp,
+at a phi2d to phi1 edge near 400 ns. The same run under gear finishes at typ in 3.2
+CPU minutes, so the calibration deck integrates with gear.
+
+1.22 Benches that ran on several threads
+----------------------------------------
+
+ngspice evaluates the OSDI devices on as many threads as the machine offers unless
+told otherwise, so the first CPU figures summed several threads and the runs fought
+each other for cores. Every simulation now sets num_threads to 1 through the
+configurations' [spice] init.
