@@ -190,12 +190,15 @@ follows v1 as well as t, was left out of the fit, and its error correlated with 
 input by chance over 76 periods. The input leak is now fitted with y1's sign as a
 regressor and reads 0.00087 FS, while the step that t makes is still fitted on t.
 
-1.21 Calibration run stopped under trap
----------------------------------------
+1.21 Whole-macro runs stopped under trap
+----------------------------------------
 
-Under trap the calibration run stopped at typ with a time step too small at node refp,
-at a phi2d to phi1 edge near 400 ns. The same run under gear finishes at typ in 3.2
-CPU minutes, so the calibration deck integrates with gear.
+Under trap the calibration run at typ, and a modulator run at typ with trap damped
+(xmu 0.2), stopped with a time step too small at node refp at a clock edge. A
+calibration run with the ladder's refp decoupling placed behind 20 ohm still stopped
+under trap, so the cause is not found. Gear with the same relaxed tolerances (reltol
+2e-3, trtol 20, KLU) finished every run, and took as long as trap did (8.4 against 8.8
+CPU minutes for the modulator at typ), so the whole-macro decks integrate with gear.
 
 1.22 Benches that ran on several threads
 ----------------------------------------
