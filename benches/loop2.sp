@@ -82,8 +82,10 @@ iprobecm  0         xota.vgate dc 0 ac 0
 * -----------------------------------------------------------------------------
 * The pair and load gates leak about 0.1 nA, which would pull a 1 Tohm tie
 * by volts, so the ties are 10 Mohm, with corners near 10 kHz
-rtiep     sp        vcmi      10meg
-rtien     sn        vcmi      10meg
+rtiep     sp        tiep      10meg
+rtien     sn        tien      10meg
+voffsetp  tiep      vcmi      dc 0
+voffsetn  tien      vcmi      dc 0
 * Switched steady state of the sense node, vctrl - vocm = vbp - vcm
 btie      tie       0         v = v(xota.vbp) + 0.5*(v(outp)+v(outn)) - v(vcm)
 rtie      tie       xota.vctrl 10meg
@@ -95,6 +97,14 @@ rtie      tie       xota.vctrl 10meg
 .control
 save v(v2p) v(v2n) v(outp) v(outn) v(sp) v(sn) v(xota.vgate) v(xota.vctrl)
 + i(vprobep) i(vproben) i(vprobecm)
+
+* Skip ngspice's transient fallback, so that op either converges or fails
+optran 0 1 1 0 0 0
+op
+if length(v(outp)) > 0
+  let op_converged = 1
+  print op_converged
+end
 
 * differential, voltage injection
 alter vprobep ac = 1
@@ -158,5 +168,53 @@ let gbw_mhz = ac2.fu_diff/beta/1e6
 let loop_mhz = ac2.fu_diff/1e6
 let cm_loop_mhz = fu_cm/1e6
 print pm_diff_deg pm_cm_deg gbw_mhz beta loop_mhz cm_loop_mhz
+
+* -----------------------------------------------------------------------------
+* Gain at the swing extremes
+* -----------------------------------------------------------------------------
+* An input offset on the ties sets the output differential to +-0.57 V
+* (0.285 V per side). Secant steps on op find it, and the gain is read as at
+* the centre. The search state lives in variables, since every op opens a
+* plot of its own.
+alter vprobep ac = 1
+alter vproben ac = -1
+foreach sign 1 -1
+  let start = $sign*0.57/14
+  set target   = "$sign*0.57"
+  set x0       = 0
+  set y0       = 0
+  set x1       = "$&start"
+  set residual = 1
+  repeat 12
+    let r = $residual
+    if abs(r) > 1e-4
+      let half = ($x1)/2
+      alter voffsetp dc = half
+      let half = -($x1)/2
+      alter voffsetn dc = half
+      op
+      let y1 = v(outp) - v(outn)
+      let r = ($target) - y1
+      let x2 = ($x1) + r*(($x1) - ($x0))/(y1 - ($y0))
+      set residual = "$&r"
+      set x0       = "$x1"
+      set y0       = "$&y1"
+      set x1       = "$&x2"
+    end
+  end
+  let r = $residual
+  if abs(r) < 1e-3
+    ac dec 20 1e4 1e6
+    let aol_db = db((v(outp) - v(outn))/(v(sp) - v(sn)))
+    meas ac swing_gain_db find aol_db at=1e4
+    if $sign > 0
+      let dc_gain_hi_db = swing_gain_db
+      print dc_gain_hi_db
+    else
+      let dc_gain_lo_db = swing_gain_db
+      print dc_gain_lo_db
+    end
+  end
+end
 .endc
 .end
