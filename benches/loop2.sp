@@ -172,15 +172,15 @@ print pm_diff_deg pm_cm_deg gbw_mhz beta loop_mhz cm_loop_mhz
 * -----------------------------------------------------------------------------
 * Gain at the swing extremes
 * -----------------------------------------------------------------------------
-* An input offset on the ties sets the output differential to +-0.57 V
-* (0.285 V per side). Secant steps on op find it, and the gain is read as at
+* An input offset on the ties sets the output differential to +-0.1 V
+* (0.05 V per side, the swing of v2 with the calibration dither). Secant steps on op find it, and the gain is read as at
 * the centre. The search state lives in variables, since every op opens a
 * plot of its own.
 alter vprobep ac = 1
 alter vproben ac = -1
 foreach sign 1 -1
-  let start = $sign*0.57/14
-  set target   = "$sign*0.57"
+  let start = $sign*0.1/20
+  set target   = "$sign*0.1"
   set x0       = 0
   set y0       = 0
   set x1       = "$&start"

@@ -57,31 +57,31 @@ C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RCORE w=1u l=24.55u model=rppd body=vs
 C {lab_pin.sym} 1500 170 0 1 {name=l29 lab=nr}
 C {lab_pin.sym} 1500 230 0 1 {name=l30 lab=vssa}
 T {core resistor, 3 series units of 1 x 8 um as drawn, the unit of the OTA loads so gain is a ratio; one device here, l adds the 2 inner head pairs} 1560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MMIR1 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MMIR1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l31 lab=pb}
 C {lab_pin.sym} -20 400 0 0 {name=l32 lab=pb}
 C {lab_pin.sym} 20 370 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 20 400 0 1 {name=l34 lab=vdda}
-T {core mirror diode, 2 um for matching and output resistance} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MMIR2 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {core mirror diode, 1 um so the mirror gates charge within the start-up budget} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MMIR2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 430 0 1 {name=l35 lab=n1}
 C {lab_pin.sym} 480 400 0 0 {name=l36 lab=pb}
 C {lab_pin.sym} 520 370 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 520 400 0 1 {name=l38 lab=vdda}
 T {core mirror} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MOUT1 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MOUT1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 430 0 1 {name=l39 lab=ib1}
 C {lab_pin.sym} 980 400 0 0 {name=l40 lab=pb}
 C {lab_pin.sym} 1020 370 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 1020 400 0 1 {name=l42 lab=vdda}
 T {ota1 bias current, 2 times the core current} 1060 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MOUT2 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MOUT2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 430 0 1 {name=l43 lab=ib2}
 C {lab_pin.sym} 1480 400 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 1520 370 0 1 {name=l45 lab=vdda}
 C {lab_pin.sym} 1520 400 0 1 {name=l46 lab=vdda}
 T {ota2 bias current, 1 times the core current} 1560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPI l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPI l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l47 lab=vcmi}
 C {lab_pin.sym} -20 600 0 0 {name=l48 lab=pb}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=vdda}
@@ -99,16 +99,16 @@ C {lab_pin.sym} 980 600 0 0 {name=l56 lab=vcmi}
 C {lab_pin.sym} 1020 630 0 1 {name=l57 lab=nx}
 C {lab_pin.sym} 1020 600 0 1 {name=l58 lab=vssa}
 T {pair replica, source half} 1060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RREP w=1u l=49.37u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RREP w=1u l=32.82u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=l59 lab=nx}
 C {lab_pin.sym} 1500 630 0 1 {name=l60 lab=vssa}
-T {replica source resistor, 6 series units of 1 x 8 um as drawn, its drop tracks the tail saturation voltage; one device here, l adds the 5 inner head pairs} 1560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSTART l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica source resistor, 4 series units of 1 x 8 um as drawn, its drop tracks the tail saturation voltage and leaves the pair drains their headroom; one device here, l adds the 3 inner head pairs} 1560 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSTART l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l61 lab=pb}
 C {lab_pin.sym} -20 800 0 0 {name=l62 lab=st}
 C {lab_pin.sym} 20 830 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 20 800 0 1 {name=l64 lab=vssa}
-T {start-up, draws the mirror on while the core is off} 60 840 0 0 0.2 0.2 {}
+T {start-up, draws the mirror on while the core is off; wide enough to charge the mirror gates in tens of ns} 60 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=MSENSE l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 770 0 1 {name=l65 lab=st}
 C {lab_pin.sym} 480 800 0 0 {name=l66 lab=n1}

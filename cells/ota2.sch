@@ -31,7 +31,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l6 lab=pd}
 C {lab_pin.sym} 520 -30 0 1 {name=l7 lab=vdda}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vdda}
 T {power-down inverter} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MBIAS l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MBIAS l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=ib}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=vssa}
@@ -43,12 +43,12 @@ C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=vssa}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=vssa}
 T {holds the bias line low in power-down} 1560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MTAIL l=0.5u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MTAIL l=0.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=vssa}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=vssa}
-T {tail, about 130 uA at typical, wide for a saturation voltage near 0.12 V} 60 240 0 0 0.2 0.2 {}
+T {tail, about 180 uA at typical; wide, so that it stays saturated with the summing nodes below vcmi} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MPAIR1 l=1.0u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 480 200 0 0 {name=l22 lab=inp}
@@ -78,24 +78,20 @@ C {lab_pin.sym} 520 430 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} 480 400 0 0 {name=l38 lab=vgate}
 C {lab_pin.sym} 520 370 0 1 {name=l39 lab=vdda}
 C {lab_pin.sym} 520 400 0 1 {name=l40 lab=vdda}
-T {load, gate driven by the common-mode feedback; 1.0 um keeps its output resistance above the load resistor} 560 440 0 0 0.2 0.2 {}
+T {load, gate driven by the common-mode feedback; 1.0 um for output resistance, which with the pair's sets the gain} 560 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MLOAD2 l=1.0u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 430 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 980 400 0 0 {name=l42 lab=vgate}
 C {lab_pin.sym} 1020 370 0 1 {name=l43 lab=vdda}
 C {lab_pin.sym} 1020 400 0 1 {name=l44 lab=vdda}
-T {load, gate driven by the common-mode feedback; 1.0 um keeps its output resistance above the load resistor} 1060 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RLOAD w=1u l=644.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 370 0 1 {name=l45 lab=outp}
-C {lab_pin.sym} 1500 430 0 1 {name=l46 lab=outn}
-T {load across the outputs, 16 series units of 1 x 40 um as drawn; one device here to save simulation time, its l adds the 15 inner head pairs (0.273 um each)} 1560 440 0 0 0.2 0.2 {}
+T {load, gate driven by the common-mode feedback; 1.0 um for output resistance, which with the pair's sets the gain} 1060 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREF l=1.0u w=12.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l47 lab=vbp}
 C {lab_pin.sym} -20 600 0 0 {name=l48 lab=vbp}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vdda}
 T {load replica at load density, reference for the common-mode feedback} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MREFSINK l=0.5u w=9.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MREFSINK l=0.5u w=19u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l51 lab=vbp}
 C {lab_pin.sym} 480 600 0 0 {name=l52 lab=ib}
 C {lab_pin.sym} 520 630 0 1 {name=l53 lab=vssa}
