@@ -16,8 +16,8 @@ golden-mash first integrator settling with its real loads
 * moves during phi2 and y1 1 ns after the clock rises, as the comparator's does.
 .param period   = 12.5n
 .param tclk     = 0.5n
-.param settle   = 300n
-.param tstop    = 500n
+.param settle   = 200n
+.param tstop    = 275n
 .param fraction = 2m
 
 .csparam first_phase = {settle}
@@ -92,8 +92,24 @@ xw_vcm   vcm   0 cparasitic c=20f
 * -----------------------------------------------------------------------------
 * Analysis and figures
 * -----------------------------------------------------------------------------
+* The run starts near the state that the wake reset leaves: summing nodes and
+* sampling plates on vcmi and vcm, outputs on vcm, sense nodes near the load
+* bias, power-down lines released. Without it the summing-node common mode of
+* stage 1 takes about 300 ns to recover from 0 V.
+.ic v(xbias.pdb)={vdd} v(xint1.xota.pdb)={vdd} v(xint2.xota.pdb)={vdd}
++ v(xint1.xota.cmfbon)={vdd} v(xint1.xota.cmfbon_b)=0
++ v(xint2.xota.cmfbon)={vdd} v(xint2.xota.cmfbon_b)=0
++ v(v1p)=0.6 v(v1n)=0.6 v(xint1.sp)=0.66 v(xint1.sn)=0.66 v(xint1.bp)=0.66 v(xint1.bn)=0.66
++ v(ap)=0.6 v(an)=0.6 v(xint1.xota.a1)=0.6 v(xint1.xota.a2)=0.6
++ v(xint1.xota.vctrl)=0.55 v(xint1.xota.vgate)=0.55 v(xint1.xota.b1)=0.55 v(xint1.xota.b2)=0.55
++ v(v2p)=0.6 v(v2n)=0.6 v(xint2.s2p)=0.66 v(xint2.s2n)=0.66 v(xint2.b2p)=0.66 v(xint2.b2n)=0.66
+
+* Trap gives the settling figure of gear within 0.05 ns here, at a third of
+* the time points; the 100 ps step cap still resolves the 0.7 ns settling
+* time constant.
+.option method=trap klu
 .save v(v1p) v(v1n) v(phi2)
-.tran 5p {tstop} {settle} 50p uic
+.tran 5p {tstop} {settle} 100p uic
 
 .control
 run

@@ -8,8 +8,11 @@ source [file join [file dirname [info script]] waveform.tcl]
 # Figures from one run folder
 # -----------------------------------------------------------------------------
 
-# Each integrate phase starts at phi2 rising and ends at phi2 falling (both at
-# half supply). The band is 0.2% of the step that the phase makes.
+# Each integrate phase starts at phi2 rising through half supply and ends as
+# phi2 begins to fall, through 0.9 of the supply. The end is read before the
+# falling edge, since the charge that the opening switches inject moves v1 by
+# about 1 mV, which is as large as the band. The band is 0.2% of the step that
+# the phase makes.
 proc settle_figures {folder} {
     set parameters [waveform::read_parameters [file join $folder integrator_params.txt] {first_phase vdd fraction}]
     dict with parameters {}
@@ -27,6 +30,7 @@ proc settle_figures {folder} {
 
     # Phase edges
     set half [expr {$vdd / 2.0}]
+    set high [expr {0.9 * $vdd}]
     set rises {}
     set falls {}
     set previous ""
@@ -34,8 +38,8 @@ proc settle_figures {folder} {
         if {$previous ne "" && $time > $first_phase} {
             if {$previous <= $half && $level > $half} {
                 lappend rises [expr {$previous_time + ($half - $previous) * ($time - $previous_time) / ($level - $previous)}]
-            } elseif {$previous > $half && $level <= $half && [llength $rises] > [llength $falls]} {
-                lappend falls [expr {$previous_time + ($half - $previous) * ($time - $previous_time) / ($level - $previous)}]
+            } elseif {$previous > $high && $level <= $high && [llength $rises] > [llength $falls]} {
+                lappend falls [expr {$previous_time + ($high - $previous) * ($time - $previous_time) / ($level - $previous)}]
             }
         }
         set previous $level

@@ -145,6 +145,38 @@ check settle_worst_slow_first [near [dict get $slow_first settle_ns] $expected 0
 check settle_worst_slow_last  [near [dict get $slow_last settle_ns] $expected 0.02] $slow_last
 check settle_step_size        [near [dict get $slow_first step_v] 0.57 0.002] $slow_first
 
+# phi2 falls over 200 ps, and the opening switches kick v1 by 2 mV once phi2
+# is below 0.85 of the supply. The phase ends before the kick, so a step of
+# tau 0.4 ns settles in tau ln 500 whatever the kick.
+proc settle_kick_case {} {
+    set folder [scratch]
+    write [file join $folder integrator_params.txt] "first_phase 0\nvdd 1.2\nfraction 0.002\n"
+    set rows {}
+    for {set k 0} {$k <= 25000} {incr k} {
+        set time [expr {$k * 1e-12}]
+        set index [expr {int($time / 12.5e-9)}]
+        set offset [expr {$time - $index * 12.5e-9}]
+        if {$offset < 6.4e-9} {
+            set phi2 0.0
+        } elseif {$offset < 12.2e-9} {
+            set phi2 1.2
+        } else {
+            set phi2 [expr {max(0.0, 1.2 * (1 - ($offset - 12.2e-9) / 0.2e-9))}]
+        }
+        set sign [expr {$index % 2 ? -1.0 : 1.0}]
+        set from [expr {-0.285 * $sign}]
+        set value [expr {$offset < 6.4e-9 ? $from : $from + 0.57 * $sign * (1 - exp(-($offset - 6.4e-9) / 0.4e-9))}]
+        if {$offset >= 12.2e-9 && $phi2 < 1.02} {
+            set value [expr {$value + 0.002}]
+        }
+        lappend rows [list $time [expr {0.6 + $value / 2}] [expr {0.6 - $value / 2}] $phi2]
+    }
+    write [file join $folder integrator_samples.txt] [table_text {time v(v1p) v(v1n) v(phi2)} $rows]
+    return [settle_figures $folder]
+}
+set kicked [settle_kick_case]
+check settle_edge_kick [near [dict get $kicked settle_ns] [expr {0.4 * log(500.0)}] 0.02] $kicked
+
 # -----------------------------------------------------------------------------
 # Recovery after power-down
 # -----------------------------------------------------------------------------
