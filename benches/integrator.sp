@@ -16,8 +16,8 @@ golden-mash first integrator settling with its real loads
 * moves during phi2 and y1 1 ns after the clock rises, as the comparator's does.
 .param period   = 12.5n
 .param tclk     = 0.5n
-.param settle   = 200n
-.param tstop    = 275n
+.param settle   = 250n
+.param tstop    = 325n
 .param fraction = 2m
 
 .csparam first_phase = {settle}
@@ -104,9 +104,10 @@ xw_vcm   vcm   0 cparasitic c=20f
 + v(xint1.xota.vctrl)=0.55 v(xint1.xota.vgate)=0.55 v(xint1.xota.b1)=0.55 v(xint1.xota.b2)=0.55
 + v(v2p)=0.6 v(v2n)=0.6 v(xint2.s2p)=0.66 v(xint2.s2n)=0.66 v(xint2.b2p)=0.66 v(xint2.b2n)=0.66
 
-* Trap gives the settling figure of gear within 0.05 ns here, at a third of
-* the time points; the 100 ps step cap still resolves the 0.7 ns settling
-* time constant.
+* Trap gives the settling figure of gear to 0.01 ns here in 60% of its time,
+* and the 100 ps step cap still resolves the 0.7 ns settling time constant.
+* The measured phases start at 250 ns, where the figure is within 0.03 ns of
+* its value 300 to 500 ns after the start.
 .option method=trap klu
 .save v(v1p) v(v1n) v(phi2)
 .tran 5p {tstop} {settle} 100p uic
