@@ -104,7 +104,7 @@ xw_vcm   vcm   0 cparasitic c=20f
 + v(xint1.xota.vctrl)=0.55 v(xint1.xota.vgate)=0.55 v(xint1.xota.b1)=0.55 v(xint1.xota.b2)=0.55
 + v(v2p)=0.6 v(v2n)=0.6 v(xint2.s2p)=0.66 v(xint2.s2n)=0.66 v(xint2.b2p)=0.66 v(xint2.b2n)=0.66
 
-* Trap gives the settling figure of gear to 0.01 ns here in 60% of its time,
+* Trap gives the settling figure of gear to 0.01 ns here in half its time,
 * and the 100 ps step cap still resolves the 0.7 ns settling time constant.
 * The measured phases start at 250 ns, where the figure is within 0.03 ns of
 * its value 300 to 500 ns after the start.
