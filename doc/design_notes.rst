@@ -207,3 +207,74 @@ ngspice evaluates the OSDI devices on as many threads as the machine offers unle
 told otherwise, so the first CPU figures summed several threads and the runs fought
 each other for cores. Every simulation now sets num_threads to 1 through the
 configurations' [spice] init.
+
+1.23 False operating points in the loop benches
+-----------------------------------------------
+
+The loop benches reached their operating point through ngspice's transient fallback,
+which at slow_cold settled on a skewed point with 0.23 V of differential output and
+read OTA1's gain as 23.69 dB. With the fallback turned off (optran 0 1 1 0 0 0) the
+operating point converges at every corner and sample, the bench prints op_converged
+only after a successful op, and the first schematic's own gain at slow_cold reads
+23.85 dB.
+
+1.24 Slow bias start-up
+-----------------------
+
+The bias core took about 450 ns to start at slow_cold, because its 0.5 um start-up
+device charged about 3.5 pF of 2 um mirror gates. A 4 um start-up device and mirrors
+of 1 um length, at half the width and the same currents, start it in about 100 ns at
+slow_cold and 50 ns at typ.
+
+1.25 Gain collapse at the swing extremes
+----------------------------------------
+
+With v1 at 0.285 V from its centre on each side, the drain half of OTA1's split pair
+entered triode and the gain fell to 11.9 dB at typ. Four units of the replica resistor
+in place of six lower vcmi by about 70 mV, which gives 20.5 dB at typ but only about
+10 dB at the hot corners (loop1, dc_gain_hi_db and dc_gain_lo_db).
+
+1.26 OTA2 gain at fast_hot
+--------------------------
+
+OTA2's pair had its drain half at the edge of saturation at fast_hot (0.232 V of drain
+to source voltage against 0.243 V of saturation voltage), and read 21.0 dB. A wider
+pair (16.4 dB) and a wider source half (19.2 dB) made it worse. The lower vcmi, a tail
+twice as wide and no load resistor give 28.3 dB or more at every corner.
+
+1.27 OTA1 gain spread over corners
+----------------------------------
+
+The transistors' output conductance is about 55% of OTA1's load at typ and doubles at
+fast_hot, while gm spreads by 11% either way. A tail 1.5 times as large with wider loads
+gave 23.63, 22.06, 24.12 and 19.38 dB at typ, slow_hot, slow_cold and fast_hot; vcmi
+lowered by 0.1 V gave 23.63, 22.26, 23.94 and 22.94 dB; the present design gives 23.18,
+21.68, 23.42 and 22.53 dB, with 23.05 to 23.25 dB over ten samples at typ. The span of
+1.7 dB over corners does not fit the 1 dB window with any single load resistor.
+
+1.28 Settling read on the switches' kick
+----------------------------------------
+
+The settling post script ended each phase where phi2 falls through half the supply.
+The switches that open there kick v1 by about 1 mV, as large as the 0.2% band, and the
+reading alternated between 4.92 and 5.96 ns from one phase to the next. Each phase now
+ends where phi2 falls through 0.9 vdd. Read that way the first schematic settles in
+5.09 ns at typ instead of 4.90 ns.
+
+1.29 Starved OTA1 in the running integrator
+-------------------------------------------
+
+In the running integrator the summing-node common mode sits 0.1 to 0.17 V under vcmi
+(0.52 V against 0.63 V at typ), so the tail node falls to 0.03 to 0.06 V and the tail
+runs in triode. OTA1 is then starved and slews through much of the phase, and its
+output common mode becomes a slow mode that the CMFB drags along. Loading the CMFB
+sense node with 445 fF more than the load gates barely changed the recovery per period,
+so the gate capacitance of the loads is not the cause. A tail or pair twice as wide, or
+a higher vcmi, left slow_cold at 5.77 to 5.82 ns.
+
+1.30 Integrator bench time
+--------------------------
+
+The integrator bench took 6.7 CPU minutes at typ. Trap with KLU, a 100 ps maximum step,
+a start near the wake-reset state and a window of 250 to 325 ns bring it to 3.1 CPU
+minutes, with settle_ns within 0.001 ns of gear's at typ and slow_cold.
