@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl check tests signoff modulator clean FORCE
+.PHONY: all netlists rtl layout check tests signoff modulator clean FORCE
 
-all: netlists rtl
+all: netlists rtl layout
 
 # -----------------------------------------------------------------------------
 # Leaf netlists, rebuilt from the schematics on every call
@@ -29,6 +29,22 @@ build/xschem/%.spice: cells/%.sch FORCE
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
 FORCE:
+
+# -----------------------------------------------------------------------------
+# Drawn core, rebuilt whole on every call
+# -----------------------------------------------------------------------------
+MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS  := bootstrap_switch cap_array1 sc_switches1 ota1
+
+layout:
+	rm -rf build/layout
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+	  </dev/null >build/layout/magic.log 2>&1
+	@! grep -i 'error' build/layout/magic.log
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -s build/layout/$$cell.gds || { echo "Magic wrote no build/layout/$$cell.gds"; exit 1; }; \
+	done
 
 # -----------------------------------------------------------------------------
 # Logic

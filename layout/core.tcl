@@ -1,0 +1,413 @@
+# =============================================================================
+# core.tcl    drawn cells of the switch pair and first integrator
+# =============================================================================
+# Each cell is one row of NMOS below a routing channel and one row of PMOS
+# above it. Every device terminal rises or falls on Metal3 to its net's
+# Metal2 track in the channel, so no two nets share a layer where they cross.
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+units microns
+drc off
+crashbackups stop
+
+# -----------------------------------------------------------------------------
+# Geometry, in um
+# -----------------------------------------------------------------------------
+set wire     0.28   ;# Metal3 riser and via pad width
+set pad_h    0.32   ;# via pad height
+set via      0.20   ;# via1 to via4 contact area
+set track_w  0.30   ;# Metal2 track width
+set track_p  0.60   ;# Metal2 track pitch
+set strip_p  0.51   ;# source and drain contact pitch of the kit's MOS
+set gap_n    0.40   ;# NMOS cell spacing
+set gap_p    0.70   ;# PMOS cell spacing on one well potential
+set gap_well 2.00   ;# PMOS cell spacing between wells on other nets
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2}] \
+        [expr {max($x1, $x2)}] [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2}] [expr {min($y1, $y2)}] \
+        [expr {$x + $width / 2}] [expr {max($y1, $y2)}]
+}
+
+# Pads on every metal from level low to level high, with the vias between.
+# Levels in bare get no pad. A pad that stands alone is stretched toward
+# extend (+1 up, -1 down) to reach the minimum metal area.
+proc via_stack {x y low high {bare {}} {extend 0}} {
+    global wire pad_h via
+    for {set level $low} {$level <= $high} {incr level} {
+        if {$level ni $bare} {
+            set y1 [expr {$y - $pad_h / 2 + ($extend < 0 ? -0.2 : 0)}]
+            set y2 [expr {$y + $pad_h / 2 + ($extend > 0 ? 0.2 : 0)}]
+            rect metal$level [expr {$x - $wire / 2}] $y1 [expr {$x + $wire / 2}] $y2
+        }
+        if {$level < $high} {
+            rect via$level [expr {$x - $via / 2}] [expr {$y - $via / 2}] \
+                [expr {$x + $via / 2}] [expr {$y + $via / 2}]
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Kit devices
+# -----------------------------------------------------------------------------
+# Place a generated device with its lower left corner at x y, and return its
+# box and its labelled terminals in the cell's coordinates.
+proc place_device {cell inst model x y parameters} {
+    # Name the instance in the parameters, or the kit reuses one cell for
+    # equal devices and loses the second instance's name
+    box 0 0 0 0
+    magic::gencell sg13g2::$model $inst {*}$parameters owner $inst
+    select cell $inst
+    move to [on_grid $x] [on_grid $y]
+    select cell $inst
+    set placed [box values]
+    set child [lindex [lindex [lindex [what -list] 2] 0] 1]
+    load $child
+    select top cell
+    lassign [box values] cx1 cy1
+    set terminals {}
+    for {set port [port first]} {$port != -1} {set port [port $port next]} {
+        set name [port $port name]
+        findlabel $name
+        lassign [box values] lx ly
+        dict set terminals $name [list [expr {$lx - $cx1 + [lindex $placed 0]}] \
+                                       [expr {$ly - $cy1 + [lindex $placed 1]}]]
+    }
+    load $cell
+    select clear
+    return [dict create box $placed terminals $terminals]
+}
+
+# Move a placed device right by dx
+proc shift_device {inst placed dx} {
+    select cell $inst
+    move e [on_grid $dx]
+    select clear
+    lassign [dict get $placed box] x1 y1 x2 y2
+    dict set placed box [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+    dict for {name point} [dict get $placed terminals] {
+        dict set placed terminals $name [list [expr {[lindex $point 0] + $dx}] [lindex $point 1]]
+    }
+    return $placed
+}
+
+# Pins of a MOS: net, x and y where a Metal3 riser starts on Metal2, and
+# the Metal1 to Metal2 stacks and straps that reach them. side is up or
+# down, toward the channel. Drains sit on even strips, sources on odd ones.
+proc mos_plan {placed w nf d g s b side} {
+    global strip_p
+    set terms [dict get $placed terminals]
+    set first [expr {[dict exists $terms D0] ? "D0" : "D"}]
+    lassign [dict get $terms $first] x0 yc
+    lassign [dict get $terms G] xg yg
+    lassign [dict get $terms B] xb yb
+    set wf [expr {double($w) / $nf}]
+    set xlast [expr {$x0 + $nf * $strip_p}]
+    set stacks {}
+    set straps {}
+
+    # Bulk from the guard ring side that faces the channel
+    set ring [expr {$side eq "up" ? 2 * $yc - $yb + 0.08 : $yb - 0.08}]
+    set xbulk [expr {$x0 - $strip_p}]
+    lappend stacks [list $xbulk $ring 1 2 {} [expr {$side eq "up" ? 1 : -1}]]
+
+    # Gate row to a stub past the last strip. Gate contacts get Metal1 pads
+    # as tall as the space to the strips and the ring allows.
+    set ygate $yg
+    set xgate [expr {$xlast + $strip_p}]
+    set pads [list [list $xg $yg]]
+    if {$nf == 1} { lappend pads [list $xg [expr {2 * $yc - $yg}]] }
+    lappend stacks [list $xg $ygate 1 2 {1}]
+    lappend straps [list $ygate $xg $xgate]
+
+    if {$nf == 1} {
+        set yd $yc
+        set ys $yc
+    } else {
+        set yd [expr {$yc + $wf / 4}]
+        set ys [expr {$yc - $wf / 4}]
+        lappend straps [list $yd [expr {$x0 - 0.3}] \
+            [expr {$x0 + 2 * ($nf / 2) * $strip_p + 0.3}]]
+        lappend straps [list $ys [expr {$x0 + $strip_p - 0.3}] \
+            [expr {$x0 + (2 * (($nf - 1) / 2) + 1) * $strip_p + 0.3}]]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stacks [list [expr {$x0 + $k * $strip_p}] [expr {$k % 2 ? $ys : $yd}] 1 2 {1} \
+            [expr {$nf == 1 ? -1 : 0}]]
+    }
+    set pins [list [list $d $x0 $yd] [list $s [expr {$x0 + $strip_p}] $ys] \
+                   [list $g $xgate $ygate] [list $b $xbulk $ring]]
+    return [dict create stacks $stacks straps $straps pads $pads pins $pins]
+}
+
+proc mos_draw {plan} {
+    global track_w
+    foreach pad [dict get $plan pads] {
+        lassign $pad x y
+        rect metal1 [expr {$x - 0.255}] [expr {$y - 0.105}] [expr {$x + 0.255}] [expr {$y + 0.105}]
+    }
+    foreach point [dict get $plan stacks] { via_stack {*}$point }
+    foreach strap [dict get $plan straps] { hwire metal2 {*}$strap $track_w }
+}
+
+proc mos_place {cell inst model w l nf x y} {
+    return [place_device $cell $inst $model $x $y \
+        [list w [on_grid [expr {double($w) / $nf}]] l $l nf $nf guard 1 conn_gates 1 \
+             viasrc 0 viadrn 0 viagate 0 doports 1]]
+}
+
+# Draw a MIM capacitor with both plates brought down to Metal2 pads at its
+# left side, the bottom plate low and the top plate high.
+proc mim_draw {cell inst w l top bottom x y} {
+    set placed [place_device $cell $inst cap_cmim $x $y [list w $w l $l doports 1]]
+    lassign [dict get $placed box] x1 y1 x2 y2
+    lassign [dict get $placed terminals C1] xc yc
+
+    # Bottom plate: Metal5 tab out of the plate, clear of the MIM
+    set xbottom [expr {$x1 - 0.6}]
+    set ybottom [expr {$y1 + 0.8}]
+    rect metal5 [expr {$xbottom - 0.3}] [expr {$y1 + 0.4}] [expr {$x1 + 0.3}] [expr {$y1 + 1.2}]
+    via_stack $xbottom $ybottom 3 5 {} 1
+
+    # Top plate: TopMetal1 tab to a TopVia1, then Metal5 down to the stack
+    set xtop [expr {$x1 - 2.2}]
+    set ytop [expr {$y2 - 1.5}]
+    rect metal6 [expr {$xtop - 0.82}] [expr {$ytop - 0.82}] $xc [expr {$ytop + 0.82}]
+    rect via5 [expr {$xtop - 0.31}] [expr {$ytop - 0.31}] [expr {$xtop + 0.31}] [expr {$ytop + 0.31}]
+    rect metal5 [expr {$xtop - 0.45}] [expr {$ytop - 1.6}] [expr {$xtop + 0.45}] [expr {$ytop + 0.45}]
+    via_stack $xtop [expr {$ytop - 1.2}] 3 5 {} -1
+    return [dict create box [list [expr {$xtop - 0.82}] $y1 $x2 $y2] pins [list \
+        [list $bottom $xbottom $ybottom 3] [list $top $xtop [expr {$ytop - 1.2}] 3]]]
+}
+
+# -----------------------------------------------------------------------------
+# Rows, channel and ports
+# -----------------------------------------------------------------------------
+# Each riser is x, low y, high y and net. Two risers of different nets must
+# keep a Metal3 spacing wherever their spans overlap.
+proc clashes {risers x y1 y2 net} {
+    global wire
+    foreach riser $risers {
+        lassign $riser rx ry1 ry2 rnet
+        if {$rnet ne $net && abs($rx - $x) < $wire + 0.22
+            && $ry1 < $y2 + 0.55 && $y1 < $ry2 + 0.55} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Draw one cell from its NMOS row, PMOS row and extra devices. A row entry
+# is {inst model w l nf d g s b}; an extra entry is {inst cap_cmim w l top
+# bottom}, placed right of the rows. ports lists the cell's ports in order.
+proc draw_cell {cell ports nmos pmos {extras {}}} {
+    global gap_n gap_p gap_well track_p track_w wire
+    file delete $cell.mag
+    load $cell -silent
+
+    # Tracks, nets of NMOS low and nets of PMOS high, so that risers from
+    # the two rows rarely meet
+    set nets {}
+    foreach entry $nmos {
+        foreach net [lrange $entry 5 8] { lappend nets $net; dict incr score $net 0 }
+    }
+    foreach entry $pmos {
+        foreach net [lrange $entry 5 8] { lappend nets $net; dict incr score $net 2 }
+    }
+    foreach entry $extras {
+        foreach net [lrange $entry 4 5] { lappend nets $net; dict incr score $net 1 }
+    }
+    foreach net $nets { dict incr count $net }
+    set order {}
+    foreach net [lsort -unique $nets] {
+        lappend order [list $net [expr {double([dict get $score $net]) / [dict get $count $net]}]]
+    }
+    set nets {}
+    foreach item [lsort -real -index 1 [lsort -index 0 $order]] { lappend nets [lindex $item 0] }
+
+    # NMOS row, its bottom on y = 0, terminals up
+    set pins {}
+    set x 0.0
+    set top 0.0
+    foreach entry $nmos {
+        lassign $entry inst model w l nf d g s b
+        set placed [mos_place $cell $inst $model $w $l $nf $x 0]
+        set plan [mos_plan $placed $w $nf $d $g $s $b up]
+        mos_draw $plan
+        lassign [dict get $placed box] x1 y1 x2 y2
+        set x [expr {$x2 + $gap_n}]
+        set top [expr {max($top, $y2)}]
+        lappend pins {*}[dict get $plan pins]
+    }
+    set right $x
+
+    # Channel above the NMOS row
+    set base [expr {$top + 1.0}]
+    set index 0
+    foreach net $nets {
+        dict set ytrack $net [expr {$base + $index * $track_p}]
+        incr index
+    }
+    set ceiling [expr {$base + ($index - 1) * $track_p + 1.0}]
+    set risers {}
+    foreach pin $pins {
+        lassign $pin net px py
+        lappend risers [list $px $py [dict get $ytrack $net] $net]
+    }
+
+    # PMOS row above the channel, terminals down, each moved right until its
+    # risers clear those already drawn
+    set x 0.0
+    set well ""
+    foreach entry $pmos {
+        lassign $entry inst model w l nf d g s b
+        if {$well ne "" && $well ne $b} { set x [expr {$x + $gap_well - $gap_p}] }
+        set well $b
+        set placed [mos_place $cell $inst $model $w $l $nf $x $ceiling]
+        for {set try 0} {$try < 80} {incr try} {
+            set plan [mos_plan $placed $w $nf $d $g $s $b down]
+            set fits 1
+            foreach pin [dict get $plan pins] {
+                lassign $pin net px py
+                if {[clashes $risers $px [dict get $ytrack $net] $py $net]} { set fits 0 }
+            }
+            if {$fits} { break }
+            set placed [shift_device $inst $placed 0.255]
+        }
+        if {!$fits} { puts "RISERS $risers"; puts "PLAN $plan"; error "$cell: no room for the risers of $inst" }
+        mos_draw $plan
+        lassign [dict get $placed box] x1 y1 x2 y2
+        set x [expr {$x2 + $gap_p}]
+        foreach pin [dict get $plan pins] {
+            lassign $pin net px py
+            lappend pins $pin
+            lappend risers [list $px [dict get $ytrack $net] $py $net]
+        }
+    }
+    set right [expr {max($right, $x)}]
+
+    # Extra devices right of the rows, their pins brought to the channel
+    set x [expr {$right + 3.0}]
+    foreach entry $extras {
+        lassign $entry inst model w l top_net bottom_net
+        set drawn [mim_draw $cell $inst $w $l $top_net $bottom_net $x 0]
+        lassign [dict get $drawn box] x1 y1 x2 y2
+        set x [expr {$x2 + 3.0}]
+        foreach pin [dict get $drawn pins] {
+            lassign $pin net px py
+            lappend pins $pin
+            lappend risers [list $px $py [dict get $ytrack $net] $net]
+        }
+    }
+
+    # Risers and tracks
+    foreach pin $pins {
+        lassign $pin net px py level
+        set yt [dict get $ytrack $net]
+        if {$level ne "3"} { via_stack $px $py 2 3 }
+        via_stack $px $yt 2 3
+        vwire metal3 $px $py $yt $wire
+        lappend span($net) $px
+    }
+    foreach net $nets {
+        set yt [dict get $ytrack $net]
+        set xs [lsort -real $span($net)]
+        set x1 [expr {[lindex $xs 0] - 0.4}]
+        hwire metal2 $yt $x1 [expr {[lindex $xs end] + 0.4}] $track_w
+        if {$net in $ports} {
+            box [on_grid [expr {$x1 + 0.1}]] [on_grid $yt] [on_grid [expr {$x1 + 0.1}]] [on_grid $yt]
+            label $net c metal2
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+    select top cell
+    save $cell
+    gds write $cell
+}
+
+# =============================================================================
+# bootstrap_switch
+# =============================================================================
+set nmos {
+    {MS   sg13_lv_nmos 24 0.13 8 vin        gate   vout         vssa}
+    {MI   sg13_lv_nmos  4 0.13 2 vin        gate   boost_bottom vssa}
+    {MB   sg13_lv_nmos  4 0.13 1 boost_bottom clk_b vssa        vssa}
+    {MXA  sg13_lv_nmos  1 0.13 1 pgate      clk    boost_bottom vssa}
+    {MXB  sg13_lv_nmos  1 0.13 1 pgate      gate   boost_bottom vssa}
+    {MGP  sg13_lv_nmos  3 0.13 1 gate       vdda   gate_off     vssa}
+    {MGO  sg13_lv_nmos  3 0.13 1 gate_off   clk_b  vssa         vssa}
+}
+set pmos {
+    {MT   sg13_lv_pmos  3 0.13 1 boost_top  gate   vdda         boost_top}
+    {MP   sg13_lv_pmos  6 0.13 2 gate       pgate  boost_top    boost_top}
+    {MX   sg13_lv_pmos  1 0.13 1 pgate      clk    vdda         vdda}
+    {MGC  sg13_lv_pmos  1 0.13 1 gate_off   clk_b  vdda         vdda}
+}
+set extras {
+    {CB   cap_cmim     16 16   boost_top  boost_bottom}
+}
+draw_cell bootstrap_switch {vin vout clk clk_b vdda vssa} $nmos $pmos $extras
+
+# =============================================================================
+# sc_switches1
+# =============================================================================
+set nmos {
+    {MN_bottom_p    sg13_lv_nmos 16 0.13  4 bp           phi1    vcmi         vssa}
+    {MN_transfer_p  sg13_lv_nmos 16 0.13  4 bp           phi2    sp           vssa}
+    {MN_wake_p      sg13_lv_nmos  2 0.13  1 sp           wake    vcmi         vssa}
+    {MN_zero_p      sg13_lv_nmos 16 0.13  4 ap           phi1z   vcm          vssa}
+    {MN_ref_ap      sg13_lv_nmos 16 0.13  4 ap           down    refn         vssa}
+    {MN_ref_an      sg13_lv_nmos 16 0.13  4 an           up      refn         vssa}
+    {MN_zero_n      sg13_lv_nmos 16 0.13  4 an           phi1z   vcm          vssa}
+    {MN_wake_n      sg13_lv_nmos  2 0.13  1 sn           wake    vcmi         vssa}
+    {MN_transfer_n  sg13_lv_nmos 16 0.13  4 bn           phi2    sn           vssa}
+    {MN_bottom_n    sg13_lv_nmos 16 0.13  4 bn           phi1    vcmi         vssa}
+    {MNA_up_b       sg13_lv_nmos  4 0.13  1 up_b         phi2d   up_b_stack   vssa}
+    {MNB_up_b       sg13_lv_nmos  4 0.13  1 up_b_stack   y       vssa         vssa}
+    {MNA_up         sg13_lv_nmos  2 0.13  1 up           phi2d_b vssa         vssa}
+    {MNB_up         sg13_lv_nmos  2 0.13  1 up           y_b     vssa         vssa}
+    {MNA_down_b     sg13_lv_nmos  4 0.13  1 down_b       phi2d   down_b_stack vssa}
+    {MNB_down_b     sg13_lv_nmos  4 0.13  1 down_b_stack y_b     vssa         vssa}
+    {MNA_down       sg13_lv_nmos  2 0.13  1 down         phi2d_b vssa         vssa}
+    {MNB_down       sg13_lv_nmos  2 0.13  1 down         y       vssa         vssa}
+}
+set pmos {
+    {MP_bottom_p    sg13_lv_pmos 64 0.13 16 bp           phi1_b  vcmi         vdda}
+    {MP_transfer_p  sg13_lv_pmos 64 0.13 16 bp           phi2_b  sp           vdda}
+    {MP_wake_p      sg13_lv_pmos  4 0.13  1 sp           wake_b  vcmi         vdda}
+    {MP_zero_p      sg13_lv_pmos 64 0.13 16 ap           phi1z_b vcm          vdda}
+    {MP_ref_ap      sg13_lv_pmos 32 0.13  8 ap           up_b    refp         vdda}
+    {MP_ref_an      sg13_lv_pmos 32 0.13  8 an           down_b  refp         vdda}
+    {MP_zero_n      sg13_lv_pmos 64 0.13 16 an           phi1z_b vcm          vdda}
+    {MP_wake_n      sg13_lv_pmos  4 0.13  1 sn           wake_b  vcmi         vdda}
+    {MP_transfer_n  sg13_lv_pmos 64 0.13 16 bn           phi2_b  sn           vdda}
+    {MP_bottom_n    sg13_lv_pmos 64 0.13 16 bn           phi1_b  vcmi         vdda}
+    {MPA_up_b       sg13_lv_pmos  4 0.13  1 up_b         phi2d   vdda         vdda}
+    {MPB_up_b       sg13_lv_pmos  4 0.13  1 up_b         y       vdda         vdda}
+    {MPA_up         sg13_lv_pmos  6 0.13  1 up           phi2d_b up_stack     vdda}
+    {MPB_up         sg13_lv_pmos  6 0.13  1 up_stack     y_b     vdda         vdda}
+    {MPA_down_b     sg13_lv_pmos  4 0.13  1 down_b       phi2d   vdda         vdda}
+    {MPB_down_b     sg13_lv_pmos  4 0.13  1 down_b       y_b     vdda         vdda}
+    {MPA_down       sg13_lv_pmos  6 0.13  1 down         phi2d_b down_stack   vdda}
+    {MPB_down       sg13_lv_pmos  6 0.13  1 down_stack   y       vdda         vdda}
+}
+draw_cell sc_switches1 {ap an bp bn sp sn vcmi vcm refp refn y y_b phi1 phi1_b \
+    phi1z phi1z_b phi2 phi2_b phi2d phi2d_b wake wake_b vdda vssa} $nmos $pmos
+
+quit -noprompt
