@@ -341,6 +341,101 @@ proc draw_cell {cell ports nmos pmos {extras {}}} {
     gds write $cell
 }
 
+# -----------------------------------------------------------------------------
+# Capacitor arrays
+# -----------------------------------------------------------------------------
+# Draw rows of unit MIMs, listed top row first, each unit named by its group
+# in groups {code {top bottom}}. Top plates rise on TopMetal1 into the
+# channel above their row and bottom plates fall on Metal5 into the channel
+# below, so the two never meet. A Metal4 spine for each net joins its tracks.
+proc draw_array {cell ports side rows groups} {
+    global track_p track_w
+    file delete $cell.mag
+    load $cell -silent
+    set pitch_x [expr {$side + 2.2}]
+    set plate [expr {$side / 2 + 0.6}]
+
+    # Channel k lies below row k, counted from the bottom; the last one lies
+    # above the top row
+    set rows [lreverse $rows]
+    set pins {}
+    set index 0
+    foreach row $rows {
+        set column 0
+        foreach code $row {
+            lassign [dict get $groups $code] top bottom
+            lappend pins [list $index bottom $bottom $column]
+            lappend pins [list [expr {$index + 1}] top $top $column]
+            incr column
+        }
+        incr index
+    }
+    set y 0.0
+    for {set k 0} {$k <= [llength $rows]} {incr k} {
+        set nets [lsort -unique [lmap pin $pins {
+            expr {[lindex $pin 0] == $k ? [lindex $pin 2] : [continue]}
+        }]]
+        set y [expr {$y + 1.6}]
+        foreach net $nets {
+            dict set ytrack $k $net $y
+            set y [expr {$y + $track_p}]
+        }
+        set y [expr {$y + 2.0 - $track_p}]
+        dict set ybase $k $y
+        set y [expr {$y + 2 * $plate}]
+    }
+
+    # Units and their risers
+    set index 0
+    foreach row $rows {
+        set yc [expr {[dict get $ybase $index] + $plate}]
+        set column 0
+        foreach code $row {
+            set xc [expr {$column * $pitch_x + $plate}]
+            set inst C${code}_${index}_${column}
+            place_device $cell $inst cap_cmim [expr {$xc - $plate}] [expr {$yc - $plate}] \
+                [list w $side l $side doports 1 owner $inst]
+            lassign [dict get $groups $code] top bottom
+
+            set xt [expr {$xc - 2.5}]
+            set yt [dict get $ytrack [expr {$index + 1}] $top]
+            rect metal6 [expr {$xt - 0.82}] $yc [expr {$xt + 0.82}] [expr {$yt + 0.82}]
+            rect via5 [expr {$xt - 0.31}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] [expr {$yt + 0.31}]
+            via_stack $xt $yt 2 5 {2} 1
+
+            set xb [expr {$xc + 2.5}]
+            set yb [dict get $ytrack $index $bottom]
+            rect metal5 [expr {$xb - 0.3}] [expr {$yb - 0.3}] [expr {$xb + 0.3}] [expr {$yc - $plate + 0.1}]
+            via_stack $xb $yb 2 5 {2} 1
+            incr column
+        }
+        incr index
+    }
+
+    # Tracks and spines
+    set right [expr {([llength [lindex $rows 0]] - 1) * $pitch_x + 2 * $plate}]
+    set x [expr {-1.0}]
+    foreach net $ports {
+        set ys {}
+        dict for {k tracks} $ytrack {
+            if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
+        }
+        foreach yt $ys {
+            hwire metal2 $yt [expr {$x - 0.3}] $right $track_w
+            via_stack $x $yt 2 4 {2} 1
+        }
+        set ys [lsort -real $ys]
+        vwire metal4 $x [expr {[lindex $ys 0] - 0.16}] [expr {[lindex $ys end] + 0.16}] 0.4
+        box [on_grid $x] [on_grid [lindex $ys 0]] [on_grid $x] [on_grid [lindex $ys 0]]
+        label $net c metal4
+        port make [expr {[lsearch $ports $net] + 1}]
+        set x [expr {$x - 0.9}]
+    }
+    select top cell
+    save $cell
+    gds write $cell
+}
+
 # =============================================================================
 # bootstrap_switch
 # =============================================================================
@@ -363,6 +458,30 @@ set extras {
     {CB   cap_cmim     16 16   boost_top  boost_bottom}
 }
 draw_cell bootstrap_switch {vin vout clk clk_b vdda vssa} $nmos $pmos $extras
+
+# =============================================================================
+# cap_array1
+# =============================================================================
+# Cs1 (S) and Cf1 (F) units of both halves in a common centroid: each unit
+# has a partner of its group mirrored through the array's centre. Dummies
+# (D), both plates on vssa, ring the array.
+set unit 8.11
+set groups {
+    SP {bp   ap}
+    SN {bn   an}
+    FP {sp   v1p}
+    FN {sn   v1n}
+    D  {vssa vssa}
+}
+set rows {
+    {D D  D  D  D  D  D  D}
+    {D FP SN FP FN SP FN D}
+    {D FN SP FN FP SN FP D}
+    {D FP SN FP FN SP FN D}
+    {D FN SP FN FP SN FP D}
+    {D D  D  D  D  D  D  D}
+}
+draw_array cap_array1 {ap an bp bn sp sn v1p v1n vssa} $unit $rows $groups
 
 # =============================================================================
 # sc_switches1
