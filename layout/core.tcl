@@ -110,6 +110,8 @@ proc shift_device {inst placed dx} {
 # Pins of a MOS: net, x and y where a Metal3 riser starts on Metal2, and
 # the Metal1 to Metal2 stacks and straps that reach them. side is up or
 # down, toward the channel. Drains sit on even strips, sources on odd ones.
+# Strips lie one gate pitch apart, and bulk and gate pins one strip pitch
+# outside them.
 proc mos_plan {placed w nf d g s b side} {
     global strip_p
     set terms [dict get $placed terminals]
@@ -117,8 +119,10 @@ proc mos_plan {placed w nf d g s b side} {
     lassign [dict get $terms $first] x0 yc
     lassign [dict get $terms G] xg yg
     lassign [dict get $terms B] xb yb
+    set second [expr {[dict exists $terms S1] ? "S1" : "S"}]
+    set pitch [expr {[lindex [dict get $terms $second] 0] - $x0}]
     set wf [expr {double($w) / $nf}]
-    set xlast [expr {$x0 + $nf * $strip_p}]
+    set xlast [expr {$x0 + $nf * $pitch}]
     set stacks {}
     set straps {}
 
@@ -133,27 +137,30 @@ proc mos_plan {placed w nf d g s b side} {
     set xgate [expr {$xlast + $strip_p}]
     set pads [list [list $xg $yg]]
     if {$nf == 1} { lappend pads [list $xg [expr {2 * $yc - $yg}]] }
-    lappend stacks [list $xg $ygate 1 2 {1}]
-    lappend straps [list $ygate $xg $xgate]
+    lappend stacks [list $xg $ygate 1 2 {1 2}]
+    lappend straps [list $ygate [expr {$xg - 0.15}] $xgate]
 
+    # A single gate leaves short strips: their Metal2 hangs below the via,
+    # clear of the gate stub
+    set drops {}
     if {$nf == 1} {
-        set yd $yc
-        set ys $yc
+        set yd [expr {$yc - 0.1}]
+        set ys $yd
+        lappend drops [list $x0 $yc] [list $xlast $yc]
     } else {
         set yd [expr {$yc + $wf / 4}]
         set ys [expr {$yc - $wf / 4}]
         lappend straps [list $yd [expr {$x0 - 0.3}] \
-            [expr {$x0 + 2 * ($nf / 2) * $strip_p + 0.3}]]
-        lappend straps [list $ys [expr {$x0 + $strip_p - 0.3}] \
-            [expr {$x0 + (2 * (($nf - 1) / 2) + 1) * $strip_p + 0.3}]]
+            [expr {$x0 + 2 * ($nf / 2) * $pitch + 0.3}]]
+        lappend straps [list $ys [expr {$x0 + $pitch - 0.3}] \
+            [expr {$x0 + (2 * (($nf - 1) / 2) + 1) * $pitch + 0.3}]]
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend stacks [list [expr {$x0 + $k * $pitch}] [expr {$k % 2 ? $ys : $yd}] 1 2 {1}]
+        }
     }
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend stacks [list [expr {$x0 + $k * $strip_p}] [expr {$k % 2 ? $ys : $yd}] 1 2 {1} \
-            [expr {$nf == 1 ? -1 : 0}]]
-    }
-    set pins [list [list $d $x0 $yd] [list $s [expr {$x0 + $strip_p}] $ys] \
+    set pins [list [list $d $x0 $yd] [list $s [expr {$x0 + $pitch}] $ys] \
                    [list $g $xgate $ygate] [list $b $xbulk $ring]]
-    return [dict create stacks $stacks straps $straps pads $pads pins $pins]
+    return [dict create stacks $stacks straps $straps pads $pads drops $drops pins $pins]
 }
 
 proc mos_draw {plan} {
@@ -163,7 +170,14 @@ proc mos_draw {plan} {
         rect metal1 [expr {$x - 0.255}] [expr {$y - 0.105}] [expr {$x + 0.255}] [expr {$y + 0.105}]
     }
     foreach point [dict get $plan stacks] { via_stack {*}$point }
-    foreach strap [dict get $plan straps] { hwire metal2 {*}$strap $track_w }
+    foreach drop [dict get $plan drops] {
+        lassign $drop x y
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.4}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    }
+    lassign [dict get $plan straps] stub
+    hwire metal2 {*}$stub 0.2
+    foreach strap [lrange [dict get $plan straps] 1 end] { hwire metal2 {*}$strap $track_w }
 }
 
 proc mos_place {cell inst model w l nf x y} {
@@ -175,7 +189,8 @@ proc mos_place {cell inst model w l nf x y} {
 # Draw a MIM capacitor with both plates brought down to Metal2 pads at its
 # left side, the bottom plate low and the top plate high.
 proc mim_draw {cell inst w l top bottom x y} {
-    set placed [place_device $cell $inst cap_cmim $x $y [list w $w l $l doports 1]]
+    set placed [place_device $cell $inst cap_cmim [expr {$x + 3.1}] $y \
+        [list w $w l $l doports 1 owner $inst]]
     lassign [dict get $placed box] x1 y1 x2 y2
     lassign [dict get $placed terminals C1] xc yc
 
@@ -187,7 +202,7 @@ proc mim_draw {cell inst w l top bottom x y} {
 
     # Top plate: TopMetal1 tab to a TopVia1, then Metal5 down to the stack
     set xtop [expr {$x1 - 2.2}]
-    set ytop [expr {$y2 - 1.5}]
+    set ytop $yc
     rect metal6 [expr {$xtop - 0.82}] [expr {$ytop - 0.82}] $xc [expr {$ytop + 0.82}]
     rect via5 [expr {$xtop - 0.31}] [expr {$ytop - 0.31}] [expr {$xtop + 0.31}] [expr {$ytop + 0.31}]
     rect metal5 [expr {$xtop - 0.45}] [expr {$ytop - 1.6}] [expr {$xtop + 0.45}] [expr {$ytop + 0.45}]
@@ -196,16 +211,58 @@ proc mim_draw {cell inst w l top bottom x y} {
         [list $bottom $xbottom $ybottom 3] [list $top $xtop [expr {$ytop - 1.2}] 3]]]
 }
 
+# Draw a straight rppd with its ends brought to Metal2 stubs, the upper end
+# to the left and the lower end to the right
+proc rppd_draw {cell inst w l upper lower x y} {
+    set placed [place_device $cell $inst rppd [expr {$x + 0.8}] $y \
+        [list w $w l $l bar 0 guard 0 vias 0 doports 1 owner $inst]]
+    lassign [dict get $placed terminals R1] x1 y1
+    lassign [dict get $placed terminals R2] x2 y2
+    global track_w
+    via_stack $x1 $y1 1 2
+    via_stack $x2 $y2 1 2
+    hwire metal2 $y1 [expr {$x1 - 0.8}] $x1 $track_w
+    hwire metal2 $y2 $x2 [expr {$x2 + 0.8}] $track_w
+    # Magic leaves EXTBlock out of the GDS: give it as a mask hint 0.18 um
+    # around the body, in the units in force
+    global extblock
+    lassign [dict get $placed box] bx1 by1 bx2 by2
+    foreach value [list [expr {$bx1 - 0.18}] [expr {$by1 - 0.18}] [expr {$bx2 + 0.18}] [expr {$by2 + 0.18}]] {
+        lappend extblock($cell) [on_grid $value]
+    }
+    property MASKHINTS_EXTBLOCK [join $extblock($cell)]
+    return [dict create box [list [expr {$bx1 - 0.8}] $by1 [expr {$bx2 + 0.8}] $by2] pins [list \
+        [list $upper [expr {$x1 - 0.8}] $y1] [list $lower [expr {$x2 + 0.8}] $y2]]]
+}
+
+# Split each device into as many units as its name appears in the row, in
+# that order, for interdigitated and common-centroid rows
+proc split_units {devices row} {
+    foreach name $row { dict incr count $name }
+    set entries {}
+    foreach name $row {
+        set entry [lindex $devices [lsearch -index 0 $devices $name]]
+        lassign $entry inst model w l nf d g s b
+        set k [dict get $count $name]
+        if {$nf % $k} { error "$name: $nf fingers do not split into $k units" }
+        dict incr seen $name
+        if {$k > 1} { set inst ${inst}_[dict get $seen $name] }
+        lappend entries [list $inst $model [expr {double($w) / $k}] $l [expr {$nf / $k}] $d $g $s $b]
+    }
+    return $entries
+}
+
 # -----------------------------------------------------------------------------
 # Rows, channel and ports
 # -----------------------------------------------------------------------------
-# Each riser is x, low y, high y and net. Two risers of different nets must
-# keep a Metal3 spacing wherever their spans overlap.
+# Each riser is x, low y, high y and net. Two risers must keep a Metal3
+# spacing wherever their spans overlap, unless they are one net on one line.
 proc clashes {risers x y1 y2 net} {
     global wire
     foreach riser $risers {
         lassign $riser rx ry1 ry2 rnet
-        if {$rnet ne $net && abs($rx - $x) < $wire + 0.22
+        set apart [expr {abs($rx - $x)}]
+        if {($rnet ne $net || $apart > 0.01) && $apart < $wire + 0.22
             && $ry1 < $y2 + 0.55 && $y1 < $ry2 + 0.55} {
             return 1
         }
@@ -215,7 +272,8 @@ proc clashes {risers x y1 y2 net} {
 
 # Draw one cell from its NMOS row, PMOS row and extra devices. A row entry
 # is {inst model w l nf d g s b}; an extra entry is {inst cap_cmim w l top
-# bottom}, placed right of the rows. ports lists the cell's ports in order.
+# bottom} or {inst rppd w l upper lower}, placed right of the rows. ports
+# lists the cell's ports in order.
 proc draw_cell {cell ports nmos pmos {extras {}}} {
     global gap_n gap_p gap_well track_p track_w wire
     file delete $cell.mag
@@ -305,10 +363,14 @@ proc draw_cell {cell ports nmos pmos {extras {}}} {
     # Extra devices right of the rows, their pins brought to the channel
     set x [expr {$right + 3.0}]
     foreach entry $extras {
-        lassign $entry inst model w l top_net bottom_net
-        set drawn [mim_draw $cell $inst $w $l $top_net $bottom_net $x 0]
+        lassign $entry inst model w l first second
+        if {$model eq "rppd"} {
+            set drawn [rppd_draw $cell $inst $w $l $first $second $x 0]
+        } else {
+            set drawn [mim_draw $cell $inst $w $l $first $second $x 0]
+        }
         lassign [dict get $drawn box] x1 y1 x2 y2
-        set x [expr {$x2 + 3.0}]
+        set x [expr {$x2 + 2.0}]
         foreach pin [dict get $drawn pins] {
             lassign $pin net px py
             lappend pins $pin
@@ -528,5 +590,86 @@ set pmos {
 }
 draw_cell sc_switches1 {ap an bp bn sp sn vcmi vcm refp refn y y_b phi1 phi1_b \
     phi1z phi1z_b phi2 phi2_b phi2d phi2d_b wake wake_b vdda vssa} $nmos $pmos
+
+# =============================================================================
+# ota1
+# =============================================================================
+set devices {
+    {MINV       sg13_lv_nmos  0.5  0.13  1 pdb      pd       vssa   vssa}
+    {PINV       sg13_lv_pmos  1    0.13  1 pdb      pd       vdda   vdda}
+    {MBIAS      sg13_lv_nmos 24    0.5   4 ib       ib       vssa   vssa}
+    {MBIASOFF   sg13_lv_nmos  0.5  0.13  1 ib       pd       vssa   vssa}
+    {MTAIL      sg13_lv_nmos 240   0.5  24 tail     ib       vssa   vssa}
+    {MPAIR1     sg13_lv_nmos 40    0.5   8 outn     inp      src1   vssa}
+    {MPAIR1S    sg13_lv_nmos 20    0.5   4 src1     inp      tail   vssa}
+    {MPAIR2     sg13_lv_nmos 40    0.5   8 outp     inn      src2   vssa}
+    {MPAIR2S    sg13_lv_nmos 20    0.5   4 src2     inn      tail   vssa}
+    {MLOAD1     sg13_lv_pmos 64    0.5   8 outn     vgate    vdda   vdda}
+    {MLOAD2     sg13_lv_pmos 64    0.5   8 outp     vgate    vdda   vdda}
+    {MREF       sg13_lv_pmos  5.12 0.5   1 vbp      vbp      vdda   vdda}
+    {MREFSINK   sg13_lv_nmos  9    0.5   1 vbp      ib       vssa   vssa}
+    {MSPLITN    sg13_lv_nmos 10    0.13  1 vctrl    cmfbon   vgate  vssa}
+    {MSPLITP    sg13_lv_pmos 20    0.13  1 vctrl    cmfbon_b vgate  vdda}
+    {MONN       sg13_lv_nmos  0.5  0.13  1 cmfbon   pd       vssa   vssa}
+    {MONP       sg13_lv_pmos  0.5  0.13  1 cmfbon   pd       vdda   vdda}
+    {MONBN      sg13_lv_nmos  0.5  0.13  1 cmfbon_b cmfbon   vssa   vssa}
+    {MONBP      sg13_lv_pmos  0.5  0.13  1 cmfbon_b cmfbon   vdda   vdda}
+    {MOFFOUTP   sg13_lv_pmos  1    0.13  1 outp     pdb      vdda   vdda}
+    {MOFFOUTN   sg13_lv_pmos  1    0.13  1 outn     pdb      vdda   vdda}
+    {MOFFVCTRL  sg13_lv_pmos  1    0.13  1 vctrl    pdb      vdda   vdda}
+    {MOFFVGATE  sg13_lv_pmos  1    0.13  1 vgate    pdb      vdda   vdda}
+    {MOFFVBP    sg13_lv_pmos  1    0.13  1 vbp      pdb      vdda   vdda}
+    {MS1AN      sg13_lv_nmos  1    0.13  1 a1       phi1     vcm    vssa}
+    {MS1AP      sg13_lv_pmos  2    0.13  1 a1       phi1_b   vcm    vdda}
+    {MS1BN      sg13_lv_nmos  1    0.13  1 b1       phi1     vbp    vssa}
+    {MS1BP      sg13_lv_pmos  2    0.13  1 b1       phi1_b   vbp    vdda}
+    {MS2AN      sg13_lv_nmos  1    0.13  1 a2       phi1     vcm    vssa}
+    {MS2AP      sg13_lv_pmos  2    0.13  1 a2       phi1_b   vcm    vdda}
+    {MS2BN      sg13_lv_nmos  1    0.13  1 b2       phi1     vbp    vssa}
+    {MS2BP      sg13_lv_pmos  2    0.13  1 b2       phi1_b   vbp    vdda}
+    {MS3AN      sg13_lv_nmos  1    0.13  1 a1       phi2     outp   vssa}
+    {MS3AP      sg13_lv_pmos  2    0.13  1 a1       phi2_b   outp   vdda}
+    {MS3BN      sg13_lv_nmos  1    0.13  1 b1       phi2     vctrl  vssa}
+    {MS3BP      sg13_lv_pmos  2    0.13  1 b1       phi2_b   vctrl  vdda}
+    {MS4AN      sg13_lv_nmos  1    0.13  1 a2       phi2     outn   vssa}
+    {MS4AP      sg13_lv_pmos  2    0.13  1 a2       phi2_b   outn   vdda}
+    {MS4BN      sg13_lv_nmos  1    0.13  1 b2       phi2     vctrl  vssa}
+    {MS4BP      sg13_lv_pmos  2    0.13  1 b2       phi2_b   vctrl  vdda}
+    {MWAKEPN    sg13_lv_nmos  2    0.13  1 outp     wake     vcm    vssa}
+    {MWAKEPP    sg13_lv_pmos  4    0.13  1 outp     wake_b   vcm    vdda}
+    {MWAKENN    sg13_lv_nmos  2    0.13  1 outn     wake     vcm    vssa}
+    {MWAKENP    sg13_lv_pmos  4    0.13  1 outn     wake_b   vcm    vdda}
+    {MWAKECN    sg13_lv_nmos  2    0.13  1 vctrl    wake     vbp    vssa}
+    {MWAKECP    sg13_lv_pmos  4    0.13  1 vctrl    wake_b   vbp    vdda}
+}
+set passives {
+    {CSENSE1    cap_cmim      5.7  5.7     outp     vctrl}
+    {CSENSE2    cap_cmim      5.7  5.7     outn     vctrl}
+    {CSWITCH1   cap_cmim      4.0  4.0     a1       b1}
+    {CSWITCH2   cap_cmim      4.0  4.0     a2       b2}
+    {RLOAD1     rppd          1    39.23   outp     rload1}
+    {RLOAD2     rppd          1    39.23   rload1   rload2}
+    {RLOAD3     rppd          1    39.23   rload2   rload3}
+    {RLOAD4     rppd          1    39.23   rload3   outn}
+}
+
+# Rows: a device listed k times is drawn as k equal units in that order.
+# The pair, its cascode halves and the loads are each in ABBA order.
+set nmos_row {
+    MINV MBIASOFF MONN MONBN MBIAS MREFSINK MTAIL
+    MPAIR1S MPAIR2S MPAIR2S MPAIR1S
+    MPAIR1 MPAIR2 MPAIR2 MPAIR1 MPAIR1 MPAIR2 MPAIR2 MPAIR1
+    MSPLITN MS1AN MS1BN MS2AN MS2BN MS3AN MS3BN MS4AN MS4BN
+    MWAKEPN MWAKENN MWAKECN
+}
+set pmos_row {
+    PINV MONP MONBP MOFFVBP MREF MOFFOUTP
+    MLOAD1 MLOAD2 MLOAD2 MLOAD1 MLOAD1 MLOAD2 MLOAD2 MLOAD1
+    MOFFOUTN MOFFVGATE MOFFVCTRL MSPLITP
+    MS1AP MS1BP MS2AP MS2BP MS3AP MS3BP MS4AP MS4BP
+    MWAKEPP MWAKENP MWAKECP
+}
+draw_cell ota1 {inp inn outp outn vcm ib phi1 phi1_b phi2 phi2_b pd wake wake_b vdda vssa} \
+    [split_units $devices $nmos_row] [split_units $devices $pmos_row] $passives
 
 quit -noprompt
