@@ -448,6 +448,7 @@ proc draw_array {cell ports side rows groups} {
     }
 
     # Units and their risers
+    set reach {}
     set index 0
     foreach row $rows {
         set yc [expr {[dict get $ybase $index] + $plate}]
@@ -461,12 +462,18 @@ proc draw_array {cell ports side rows groups} {
 
             set xt [expr {$xc - 2.5}]
             set yt [dict get $ytrack [expr {$index + 1}] $top]
+            if {![dict exists $reach $yt] || [dict get $reach $yt] < $xt + 0.5} {
+                dict set reach $yt [expr {$xt + 0.5}]
+            }
             rect metal6 [expr {$xt - 0.82}] $yc [expr {$xt + 0.82}] [expr {$yt + 0.82}]
             rect via5 [expr {$xt - 0.31}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] [expr {$yt + 0.31}]
             via_stack $xt $yt 2 5 {2} 1
 
             set xb [expr {$xc + 2.5}]
             set yb [dict get $ytrack $index $bottom]
+            if {![dict exists $reach $yb] || [dict get $reach $yb] < $xb + 0.5} {
+                dict set reach $yb [expr {$xb + 0.5}]
+            }
             rect metal5 [expr {$xb - 0.3}] [expr {$yb - 0.3}] [expr {$xb + 0.3}] [expr {$yc - $plate + 0.1}]
             via_stack $xb $yb 2 5 {2} 1
             incr column
@@ -474,8 +481,7 @@ proc draw_array {cell ports side rows groups} {
         incr index
     }
 
-    # Tracks and spines
-    set right [expr {([llength [lindex $rows 0]] - 1) * $pitch_x + 2 * $plate}]
+    # Tracks, each as long as its farthest pin, and spines
     set x [expr {-1.0}]
     foreach net $ports {
         set ys {}
@@ -483,7 +489,7 @@ proc draw_array {cell ports side rows groups} {
             if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
         }
         foreach yt $ys {
-            hwire metal2 $yt [expr {$x - 0.3}] $right $track_w
+            hwire metal2 $yt [expr {$x - 0.3}] [dict get $reach $yt] $track_w
             via_stack $x $yt 2 4 {2} 1
         }
         set ys [lsort -real $ys]
