@@ -409,8 +409,9 @@ proc draw_cell {cell ports nmos pmos {extras {}}} {
 # Draw rows of unit MIMs, listed top row first, each unit named by its group
 # in groups {code {top bottom}}. Top plates rise on TopMetal1 into the
 # channel above their row and bottom plates fall on Metal5 into the channel
-# below, so the two never meet. A Metal4 spine for each net joins its tracks.
-proc draw_array {cell ports side rows groups} {
+# below, so the two never meet. A Metal4 spine for each net joins its tracks,
+# and the spine of the net named substrate ends on a substrate tap.
+proc draw_array {cell ports substrate side rows groups} {
     global track_p track_w
     file delete $cell.mag
     load $cell -silent
@@ -493,6 +494,15 @@ proc draw_array {cell ports side rows groups} {
             via_stack $x $yt 2 4 {2} 1
         }
         set ys [lsort -real $ys]
+
+        # Tie the substrate under the array to its net
+        if {$net eq $substrate} {
+            set ytap [expr {[lindex $ys 0] - 1.5}]
+            rect psubdiff [expr {$x - 0.5}] [expr {$ytap - 0.5}] [expr {$x + 0.5}] [expr {$ytap + 0.5}]
+            rect psubdiffcont [expr {$x - 0.2}] [expr {$ytap - 0.2}] [expr {$x + 0.2}] [expr {$ytap + 0.2}]
+            via_stack $x $ytap 1 4 {} 1
+            set ys [linsert $ys 0 $ytap]
+        }
         vwire metal4 $x [expr {[lindex $ys 0] - 0.16}] [expr {[lindex $ys end] + 0.16}] 0.4
         box [on_grid $x] [on_grid [lindex $ys 0]] [on_grid $x] [on_grid [lindex $ys 0]]
         label $net c metal4
@@ -549,7 +559,7 @@ set rows {
     {D FN SP FN FP SN FP D}
     {D D  D  D  D  D  D  D}
 }
-draw_array cap_array1 {ap an bp bn sp sn v1p v1n vssa} $unit $rows $groups
+draw_array cap_array1 {ap an bp bn sp sn v1p v1n vssa} vssa $unit $rows $groups
 
 # =============================================================================
 # sc_switches1
