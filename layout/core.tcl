@@ -399,7 +399,7 @@ proc draw_cell {cell ports nmos pmos {extras {}}} {
         }
     }
     select top cell
-    save $cell
+    writeall force
     gds write $cell
 }
 
@@ -510,7 +510,7 @@ proc draw_array {cell ports substrate side rows groups} {
         set x [expr {$x - 0.9}]
     }
     select top cell
-    save $cell
+    writeall force
     gds write $cell
 }
 

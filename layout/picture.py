@@ -1,0 +1,72 @@
+# =============================================================================
+# picture.py    picture of the drawn core for the documents
+# =============================================================================
+# klayout -zz -r layout/picture.py, from the project's root, after make layout
+
+import os
+
+import pya
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+SPACE = 8.0  # um between cells
+
+# Cells and their places: the array on the left, the rest stacked beside it
+PLACES = [
+    ("cap_array1", 0, 0),
+    ("sc_switches1", 1, 0),
+    ("bootstrap_switch", 1, 1),
+    ("ota1", 1, 2),
+]
+
+# Gather the cells into one layout
+core = pya.Layout()
+core.dbu = 0.001
+top = core.create_cell("core")
+label = core.layer(pya.LayerInfo(63, 0, "name"))
+boxes = {}
+for name, _, _ in PLACES:
+    part = pya.Layout()
+    part.read(f"build/layout/{name}.gds")
+    source = part.cell(name)
+    target = core.create_cell(name)
+    target.copy_tree(source)
+    boxes[name] = target.dbbox()
+
+# Leave out the device and port labels, which crowd the picture
+for cell in core.each_cell():
+    for layer in core.layer_indexes():
+        texts = [shape for shape in cell.shapes(layer).each() if shape.is_text()]
+        for shape in texts:
+            cell.shapes(layer).erase(shape)
+
+# Column 0 holds the array; column 1 stacks the others from the bottom
+left = boxes["cap_array1"].width() + SPACE
+y = 0.0
+for name, column, _ in PLACES:
+    box = boxes[name]
+    x = 0.0 if column == 0 else left
+    place = pya.DVector(x - box.left, (0.0 if column == 0 else y) - box.bottom)
+    top.insert(pya.DCellInstArray(core.cell(name).cell_index(), pya.DTrans(place)))
+    top.shapes(label).insert(pya.DText(name, pya.DTrans(pya.DVector(x, (0.0 if column == 0 else y) + box.height() + 1.5))))
+    if column == 1:
+        y += box.height() + SPACE
+
+# Draw every level, with the kit's colours on white
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("text-visible", "true")
+view.set_config("default-text-size", "6")
+view.set_config("grid-visible", "false")
+index = view.create_layout(True)
+view.cellview(index).layout().assign(core)
+view.select_cell(view.cellview(index).layout().cell("core").cell_index(), index)
+view.load_layer_props(PROPERTIES)
+view.add_missing_layers()
+for layer in view.each_layer():
+    if layer.source_layer == 63 and layer.source_datatype == 0:
+        layer.frame_color = 0x000000
+        layer.fill_color = 0x000000
+view.max_hier()
+view.zoom_fit()
+view.save_image("doc/core_layout.png", 1400, 700)
