@@ -186,11 +186,11 @@ proc mos_place {cell inst model w l nf x y} {
              viasrc 0 viadrn 0 viagate 0 doports 1]]
 }
 
-# Draw a MIM capacitor with both plates brought down to Metal2 pads at its
-# left side, the bottom plate low and the top plate high.
+# Draw a MIM capacitor with both plates brought down to Metal3 pads at its
+# left side, the bottom plate low and the top plate at mid height
 proc mim_draw {cell inst w l top bottom x y} {
     set placed [place_device $cell $inst cap_cmim [expr {$x + 3.1}] $y \
-        [list w $w l $l doports 1 owner $inst]]
+        [list w $w l $l doports 1]]
     lassign [dict get $placed box] x1 y1 x2 y2
     lassign [dict get $placed terminals C1] xc yc
 
@@ -215,17 +215,17 @@ proc mim_draw {cell inst w l top bottom x y} {
 # to the left and the lower end to the right
 proc rppd_draw {cell inst w l upper lower x y} {
     set placed [place_device $cell $inst rppd [expr {$x + 0.8}] $y \
-        [list w $w l $l bar 0 guard 0 vias 0 doports 1 owner $inst]]
+        [list w $w l $l bar 0 guard 0 vias 0 doports 1]]
     lassign [dict get $placed terminals R1] x1 y1
     lassign [dict get $placed terminals R2] x2 y2
-    global track_w
+    global track_w extblock
     via_stack $x1 $y1 1 2
     via_stack $x2 $y2 1 2
     hwire metal2 $y1 [expr {$x1 - 0.8}] $x1 $track_w
     hwire metal2 $y2 $x2 [expr {$x2 + 0.8}] $track_w
+
     # Magic leaves EXTBlock out of the GDS: give it as a mask hint 0.18 um
     # around the body, in the units in force
-    global extblock
     lassign [dict get $placed box] bx1 by1 bx2 by2
     foreach value [list [expr {$bx1 - 0.18}] [expr {$by1 - 0.18}] [expr {$bx2 + 0.18}] [expr {$by2 + 0.18}]] {
         lappend extblock($cell) [on_grid $value]
@@ -348,7 +348,7 @@ proc draw_cell {cell ports nmos pmos {extras {}}} {
             if {$fits} { break }
             set placed [shift_device $inst $placed 0.255]
         }
-        if {!$fits} { puts "RISERS $risers"; puts "PLAN $plan"; error "$cell: no room for the risers of $inst" }
+        if {!$fits} { error "$cell: no room for the risers of $inst" }
         mos_draw $plan
         lassign [dict get $placed box] x1 y1 x2 y2
         set x [expr {$x2 + $gap_p}]
@@ -406,6 +406,13 @@ proc draw_cell {cell ports nmos pmos {extras {}}} {
 # -----------------------------------------------------------------------------
 # Capacitor arrays
 # -----------------------------------------------------------------------------
+proc farther {reach key value} {
+    if {![dict exists $reach $key] || [dict get $reach $key] < $value} {
+        dict set reach $key $value
+    }
+    return $reach
+}
+
 # Draw rows of unit MIMs, listed top row first, each unit named by its group
 # in groups {code {top bottom}}. Top plates rise on TopMetal1 into the
 # channel above their row and bottom plates fall on Metal5 into the channel
@@ -424,20 +431,19 @@ proc draw_array {cell ports substrate side rows groups} {
     set pins {}
     set index 0
     foreach row $rows {
-        set column 0
         foreach code $row {
             lassign [dict get $groups $code] top bottom
-            lappend pins [list $index bottom $bottom $column]
-            lappend pins [list [expr {$index + 1}] top $top $column]
-            incr column
+            lappend pins [list $index $bottom] [list [expr {$index + 1}] $top]
         }
         incr index
     }
     set y 0.0
     for {set k 0} {$k <= [llength $rows]} {incr k} {
-        set nets [lsort -unique [lmap pin $pins {
-            expr {[lindex $pin 0] == $k ? [lindex $pin 2] : [continue]}
-        }]]
+        set nets {}
+        foreach pin $pins {
+            if {[lindex $pin 0] == $k} { lappend nets [lindex $pin 1] }
+        }
+        set nets [lsort -unique $nets]
         set y [expr {$y + 1.6}]
         foreach net $nets {
             dict set ytrack $k $net $y
@@ -458,23 +464,19 @@ proc draw_array {cell ports substrate side rows groups} {
             set xc [expr {$column * $pitch_x + $plate}]
             set inst C${code}_${index}_${column}
             place_device $cell $inst cap_cmim [expr {$xc - $plate}] [expr {$yc - $plate}] \
-                [list w $side l $side doports 1 owner $inst]
+                [list w $side l $side doports 1]
             lassign [dict get $groups $code] top bottom
 
             set xt [expr {$xc - 2.5}]
             set yt [dict get $ytrack [expr {$index + 1}] $top]
-            if {![dict exists $reach $yt] || [dict get $reach $yt] < $xt + 0.5} {
-                dict set reach $yt [expr {$xt + 0.5}]
-            }
+            set reach [farther $reach $yt [expr {$xt + 0.5}]]
             rect metal6 [expr {$xt - 0.82}] $yc [expr {$xt + 0.82}] [expr {$yt + 0.82}]
             rect via5 [expr {$xt - 0.31}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] [expr {$yt + 0.31}]
             via_stack $xt $yt 2 5 {2} 1
 
             set xb [expr {$xc + 2.5}]
             set yb [dict get $ytrack $index $bottom]
-            if {![dict exists $reach $yb] || [dict get $reach $yb] < $xb + 0.5} {
-                dict set reach $yb [expr {$xb + 0.5}]
-            }
+            set reach [farther $reach $yb [expr {$xb + 0.5}]]
             rect metal5 [expr {$xb - 0.3}] [expr {$yb - 0.3}] [expr {$xb + 0.3}] [expr {$yc - $plate + 0.1}]
             via_stack $xb $yb 2 5 {2} 1
             incr column
@@ -483,7 +485,7 @@ proc draw_array {cell ports substrate side rows groups} {
     }
 
     # Tracks, each as long as its farthest pin, and spines
-    set x [expr {-1.0}]
+    set x -1.0
     foreach net $ports {
         set ys {}
         dict for {k tracks} $ytrack {
@@ -517,23 +519,26 @@ proc draw_array {cell ports substrate side rows groups} {
 # =============================================================================
 # bootstrap_switch
 # =============================================================================
+# Instance, model, W and L in um, fingers, drain, gate, source, bulk
 set nmos {
-    {MS   sg13_lv_nmos 24 0.13 8 vin        gate   vout         vssa}
-    {MI   sg13_lv_nmos  4 0.13 2 vin        gate   boost_bottom vssa}
-    {MB   sg13_lv_nmos  4 0.13 1 boost_bottom clk_b vssa        vssa}
-    {MXA  sg13_lv_nmos  1 0.13 1 pgate      clk    boost_bottom vssa}
-    {MXB  sg13_lv_nmos  1 0.13 1 pgate      gate   boost_bottom vssa}
-    {MGP  sg13_lv_nmos  3 0.13 1 gate       vdda   gate_off     vssa}
-    {MGO  sg13_lv_nmos  3 0.13 1 gate_off   clk_b  vssa         vssa}
+    {MS   sg13_lv_nmos 24 0.13 8 vin          gate  vout         vssa}
+    {MI   sg13_lv_nmos  4 0.13 2 vin          gate  boost_bottom vssa}
+    {MB   sg13_lv_nmos  4 0.13 1 boost_bottom clk_b vssa         vssa}
+    {MXA  sg13_lv_nmos  1 0.13 1 pgate        clk   boost_bottom vssa}
+    {MXB  sg13_lv_nmos  1 0.13 1 pgate        gate  boost_bottom vssa}
+    {MGP  sg13_lv_nmos  3 0.13 1 gate         vdda  gate_off     vssa}
+    {MGO  sg13_lv_nmos  3 0.13 1 gate_off     clk_b vssa         vssa}
 }
 set pmos {
-    {MT   sg13_lv_pmos  3 0.13 1 boost_top  gate   vdda         boost_top}
-    {MP   sg13_lv_pmos  6 0.13 2 gate       pgate  boost_top    boost_top}
-    {MX   sg13_lv_pmos  1 0.13 1 pgate      clk    vdda         vdda}
-    {MGC  sg13_lv_pmos  1 0.13 1 gate_off   clk_b  vdda         vdda}
+    {MT   sg13_lv_pmos  3 0.13 1 boost_top    gate  vdda         boost_top}
+    {MP   sg13_lv_pmos  6 0.13 2 gate         pgate boost_top    boost_top}
+    {MX   sg13_lv_pmos  1 0.13 1 pgate        clk   vdda         vdda}
+    {MGC  sg13_lv_pmos  1 0.13 1 gate_off     clk_b vdda         vdda}
 }
+
+# Instance, model, W and L in um, top plate, bottom plate
 set extras {
-    {CB   cap_cmim     16 16   boost_top  boost_bottom}
+    {CB   cap_cmim     16 16     boost_top    boost_bottom}
 }
 draw_cell bootstrap_switch {vin vout clk clk_b vdda vssa} $nmos $pmos $extras
 
@@ -564,6 +569,7 @@ draw_array cap_array1 {ap an bp bn sp sn v1p v1n vssa} vssa $unit $rows $groups
 # =============================================================================
 # sc_switches1
 # =============================================================================
+# Instance, model, W and L in um, fingers, drain, gate, source, bulk
 set nmos {
     {MN_bottom_p    sg13_lv_nmos 16 0.13  4 bp           phi1    vcmi         vssa}
     {MN_transfer_p  sg13_lv_nmos 16 0.13  4 bp           phi2    sp           vssa}
@@ -610,6 +616,7 @@ draw_cell sc_switches1 {ap an bp bn sp sn vcmi vcm refp refn y y_b phi1 phi1_b \
 # =============================================================================
 # ota1
 # =============================================================================
+# Instance, model, W and L in um, fingers, drain, gate, source, bulk
 set devices {
     {MINV       sg13_lv_nmos  0.5  0.13  1 pdb      pd       vssa   vssa}
     {PINV       sg13_lv_pmos  1    0.13  1 pdb      pd       vdda   vdda}
@@ -658,15 +665,23 @@ set devices {
     {MWAKECN    sg13_lv_nmos  2    0.13  1 vctrl    wake     vbp    vssa}
     {MWAKECP    sg13_lv_pmos  4    0.13  1 vctrl    wake_b   vbp    vdda}
 }
+
+# Instance, model, W and L in um, top plate, bottom plate
 set passives {
     {CSENSE1    cap_cmim      5.7  5.7     outp     vctrl}
     {CSENSE2    cap_cmim      5.7  5.7     outn     vctrl}
     {CSWITCH1   cap_cmim      4.0  4.0     a1       b1}
     {CSWITCH2   cap_cmim      4.0  4.0     a2       b2}
-    {RLOAD1     rppd          1    39.23   outp     rload1}
-    {RLOAD2     rppd          1    39.23   rload1   rload2}
-    {RLOAD3     rppd          1    39.23   rload2   rload3}
-    {RLOAD4     rppd          1    39.23   rload3   outn}
+}
+
+# Load resistor: instance, W and L in um, segments, ends. It is drawn as
+# equal straight segments in series, side by side.
+set load {RLOAD 1 156.92 4 outp outn}
+lassign $load name w l segments first last
+for {set k 1} {$k <= $segments} {incr k} {
+    set upper [expr {$k == 1 ? $first : "${name}_[expr {$k - 1}]"}]
+    set lower [expr {$k == $segments ? $last : "${name}_$k"}]
+    lappend passives [list ${name}$k rppd $w [expr {double($l) / $segments}] $upper $lower]
 }
 
 # Rows: a device listed k times is drawn as k equal units in that order.
