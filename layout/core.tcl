@@ -417,8 +417,9 @@ proc farther {reach key value} {
 # in groups {code {top bottom}}. Top plates rise on TopMetal1 into the
 # channel above their row and bottom plates fall on Metal5 into the channel
 # below, so the two never meet. A Metal4 spine for each net joins its tracks,
-# and the spine of the net named substrate ends on a substrate tap.
-proc draw_array {cell ports substrate side rows groups} {
+# and the spine of the net named substrate ends on a substrate tap. Tracks
+# and spines lie in the order given, which sets their neighbours.
+proc draw_array {cell ports order substrate side rows groups} {
     global track_p track_w
     file delete $cell.mag
     load $cell -silent
@@ -443,7 +444,7 @@ proc draw_array {cell ports substrate side rows groups} {
         foreach pin $pins {
             if {[lindex $pin 0] == $k} { lappend nets [lindex $pin 1] }
         }
-        set nets [lsort -unique $nets]
+        set nets [lmap net $order { expr {$net in $nets ? $net : [continue]} }]
         set y [expr {$y + 1.6}]
         foreach net $nets {
             dict set ytrack $k $net $y
@@ -486,7 +487,7 @@ proc draw_array {cell ports substrate side rows groups} {
 
     # Tracks, each as long as its farthest pin, and spines
     set x -1.0
-    foreach net $ports {
+    foreach net $order {
         set ys {}
         dict for {k tracks} $ytrack {
             if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
@@ -564,7 +565,11 @@ set rows {
     {D FN SP FN FP SN FP D}
     {D D  D  D  D  D  D  D}
 }
-draw_array cap_array1 {ap an bp bn sp sn v1p v1n vssa} vssa $unit $rows $groups
+
+# Tracks in this order keep each summing node between its own output and
+# vssa, away from the other half
+set order {ap bp v1p sp vssa sn v1n bn an}
+draw_array cap_array1 {ap an bp bn sp sn v1p v1n vssa} $order vssa $unit $rows $groups
 
 # =============================================================================
 # sc_switches1
