@@ -235,6 +235,21 @@ proc rppd_draw {cell inst w l upper lower x y} {
         [list $upper [expr {$x1 - 0.8}] $y1] [list $lower [expr {$x2 + 0.8}] $y2]]]
 }
 
+# Magic saves mask hints empty: write them into the saved cell in its
+# internal units, so that the .mag gives the same GDS when read again
+proc keep_hints {cell} {
+    global extblock
+    if {![info exists extblock($cell)]} { return }
+    set values [lmap value $extblock($cell) { magic::u2i $value }]
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    regsub -line {^string MASKHINTS_EXTBLOCK.*$} $text "string MASKHINTS_EXTBLOCK [join $values]" text
+    set file [open $cell.mag w]
+    puts -nonewline $file $text
+    close $file
+}
+
 # Split each device into as many units as its name appears in the row, in
 # that order, for interdigitated and common-centroid rows
 proc split_units {devices row} {
@@ -400,6 +415,7 @@ proc draw_cell {cell ports nmos pmos {extras {}}} {
     }
     select top cell
     writeall force
+    keep_hints $cell
     gds write $cell
 }
 
