@@ -1,8 +1,8 @@
 # =============================================================================
 # core.tcl    drawn cells of the switch pair and first integrator
 # =============================================================================
-# Each cell is one row of NMOS below a routing channel and one row of PMOS
-# above it. Every device terminal rises or falls on Metal3 to its net's
+# A transistor cell is one row of NMOS below a routing channel and one row of
+# PMOS above it. Every device terminal rises or falls on Metal3 to its net's
 # Metal2 track in the channel, so no two nets share a layer where they cross.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]

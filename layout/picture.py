@@ -11,12 +11,12 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SPACE = 8.0  # um between cells
 
-# Cells and their places: the array on the left, the rest stacked beside it
+# Cells and their columns: the array on the left, the rest stacked beside it
 PLACES = [
-    ("cap_array1", 0, 0),
-    ("sc_switches1", 1, 0),
-    ("bootstrap_switch", 1, 1),
-    ("ota1", 1, 2),
+    ("cap_array1", 0),
+    ("sc_switches1", 1),
+    ("bootstrap_switch", 1),
+    ("ota1", 1),
 ]
 
 # Gather the cells into one layout
@@ -25,7 +25,7 @@ core.dbu = 0.001
 top = core.create_cell("core")
 label = core.layer(pya.LayerInfo(63, 0, "name"))
 boxes = {}
-for name, _, _ in PLACES:
+for name, _ in PLACES:
     part = pya.Layout()
     part.read(f"build/layout/{name}.gds")
     source = part.cell(name)
@@ -40,17 +40,15 @@ for cell in core.each_cell():
         for shape in texts:
             cell.shapes(layer).erase(shape)
 
-# Column 0 holds the array; column 1 stacks the others from the bottom
+# Each column stacks its cells from the bottom, the names above them
 left = boxes["cap_array1"].width() + SPACE
-y = 0.0
-for name, column, _ in PLACES:
+heights = [0.0, 0.0]
+for name, column in PLACES:
     box = boxes[name]
-    x = 0.0 if column == 0 else left
-    place = pya.DVector(x - box.left, (0.0 if column == 0 else y) - box.bottom)
-    top.insert(pya.DCellInstArray(core.cell(name).cell_index(), pya.DTrans(place)))
-    top.shapes(label).insert(pya.DText(name, pya.DTrans(pya.DVector(x, (0.0 if column == 0 else y) + box.height() + 1.5))))
-    if column == 1:
-        y += box.height() + SPACE
+    x, y = column * left, heights[column]
+    top.insert(pya.DCellInstArray(core.cell(name).cell_index(), pya.DTrans(pya.DVector(x - box.left, y - box.bottom))))
+    top.shapes(label).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y + box.height() + 1.5))))
+    heights[column] += box.height() + SPACE
 
 # Draw every level, with the kit's colours on white
 view = pya.LayoutView()
