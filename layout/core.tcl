@@ -19,7 +19,7 @@ set wire     0.28   ;# Metal3 riser and via pad width
 set pad_h    0.32   ;# via pad height
 set via      0.20   ;# via1 to via4 contact area
 set track_w  0.30   ;# Metal2 track width
-set track_p  0.60   ;# Metal2 track pitch
+set track_p  0.80   ;# Metal2 track pitch
 set strip_p  0.51   ;# source and drain contact pitch of the kit's MOS
 set gap_n    0.40   ;# NMOS cell spacing
 set gap_p    0.70   ;# PMOS cell spacing on one well potential
