@@ -641,9 +641,9 @@ draw_cell sc_switches1 {ap an bp bn sp sn vcmi vcm refp refn y y_b phi1 phi1_b \
 set devices {
     {MINV       sg13_lv_nmos  0.5  0.13  1 pdb      pd       vssa   vssa}
     {PINV       sg13_lv_pmos  1    0.13  1 pdb      pd       vdda   vdda}
-    {MBIAS      sg13_lv_nmos 24    0.5   4 ib       ib       vssa   vssa}
+    {MBIAS      sg13_lv_nmos 48    0.5   8 ib       ib       vssa   vssa}
     {MBIASOFF   sg13_lv_nmos  0.5  0.13  1 ib       pd       vssa   vssa}
-    {MTAIL      sg13_lv_nmos 240   0.5  24 tail     ib       vssa   vssa}
+    {MTAIL      sg13_lv_nmos 480   0.5  48 tail     ib       vssa   vssa}
     {MPAIR1     sg13_lv_nmos 40    0.5   8 outn     inp      src1   vssa}
     {MPAIR1S    sg13_lv_nmos 20    0.5   4 src1     inp      tail   vssa}
     {MPAIR2     sg13_lv_nmos 40    0.5   8 outp     inn      src2   vssa}
@@ -651,7 +651,7 @@ set devices {
     {MLOAD1     sg13_lv_pmos 64    0.5   8 outn     vgate    vdda   vdda}
     {MLOAD2     sg13_lv_pmos 64    0.5   8 outp     vgate    vdda   vdda}
     {MREF       sg13_lv_pmos  5.12 0.5   1 vbp      vbp      vdda   vdda}
-    {MREFSINK   sg13_lv_nmos  9    0.5   1 vbp      ib       vssa   vssa}
+    {MREFSINK   sg13_lv_nmos 18    0.5   1 vbp      ib       vssa   vssa}
     {MSPLITN    sg13_lv_nmos 10    0.13  1 vctrl    cmfbon   vgate  vssa}
     {MSPLITP    sg13_lv_pmos 20    0.13  1 vctrl    cmfbon_b vgate  vdda}
     {MONN       sg13_lv_nmos  0.5  0.13  1 cmfbon   pd       vssa   vssa}
@@ -697,7 +697,7 @@ set passives {
 
 # Load resistor: instance, W and L in um, segments, ends. It is drawn as
 # equal straight segments in series, side by side.
-set load {RLOAD 1 156.92 4 outp outn}
+set load {RLOAD 1 140.37 4 outp outn}
 lassign $load name w l segments first last
 for {set k 1} {$k <= $segments} {incr k} {
     set upper [expr {$k == 1 ? $first : "${name}_[expr {$k - 1}]"}]
