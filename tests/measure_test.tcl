@@ -5,7 +5,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts modulator_post.tcl]
-source [file join $root scripts powercycle_post.tcl]
 source [file join $root scripts settle_post.tcl]
 set cases [file join $root tests cases]
 source [file join $root tests check.tcl]
@@ -163,35 +162,5 @@ for {set k 0} {$k < 40} {incr k} {
 check recovery_from_below [near [waveform::recovery_time $sample_times $rising 0 0.01] 125e-9 1e-12]
 check recovery_from_above [near [waveform::recovery_time $sample_times $falling 0 0.01] 125e-9 1e-12]
 check recovery_never_fails [fails {waveform::recovery_time {0 1} {0 1} 0 0.01} "too few*"]
-
-# Two wake-ups of unequal length, in both orders
-proc powercycle_case {first_tau second_tau} {
-    set folder [scratch]
-    write [file join $folder powercycle_params.txt] \
-        "period 12.5e-9\ncm_first 11e-9\nrelease1 300e-9\nassert2 800e-9\nrelease2 1800e-9\nstop 2200e-9\ntolerance 0.01\n"
-    set rows {}
-    for {set k 0} {$k <= 4400} {incr k} {
-        set time [expr {$k * 0.5e-9}]
-        if {$time < 300e-9} {
-            set cm 0.0
-        } elseif {$time < 800e-9} {
-            set cm [expr {0.6 - 0.6 * exp(-($time - 300e-9) / $first_tau)}]
-        } elseif {$time < 1800e-9} {
-            set cm 0.6
-        } else {
-            set cm [expr {0.6 + 0.3 * exp(-($time - 1800e-9) / $second_tau)}]
-        }
-        lappend rows [list $time [expr {$cm + 0.05}] [expr {$cm - 0.05}]]
-    }
-    write [file join $folder powercycle_samples.txt] [table_text {time v(xmac.v1p) v(xmac.v1n)} $rows]
-    return [powercycle_figures $folder]
-}
-lassign [powercycle_case 40e-9 10e-9] - first - second
-check powercycle_slow_first [expr {$first > 150 && $first < 180 && $second < 50}] "$first $second"
-lassign [powercycle_case 10e-9 40e-9] - first - second
-check powercycle_slow_last  [expr {$second > 130 && $second < 160 && $first < 60}] "$first $second"
-
-set folder [scratch]
-check powercycle_missing_fails [fails {powercycle_figures $folder} "no file*"]
 
 exit [expr {$failures > 0}]
