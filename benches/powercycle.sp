@@ -19,10 +19,10 @@ golden-mash whole modulator through power-down and wake-up
 .param release1      = 50n
 .param assert2       = 550n
 .param release2      = 1550n
-.param assert3       = 1953n
-.param release3      = 1958n
-.param tstop         = 2300n
-.param plates_stop   = 450n
+.param assert3       = 2053n
+.param release3      = 2058n
+.param tstop         = 2500n
+.param plates_stop   = 500n
 .param tolerance     = 10m
 .param settle_band   = 1m
 .param input_fs      = 0.5

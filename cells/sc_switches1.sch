@@ -253,3 +253,24 @@ C {lab_pin.sym} 1520 1570 0 1 {name=lwk4s lab=vcmi}
 C {lab_pin.sym} 1520 1600 0 1 {name=lwk4b lab=vdda}
 T {PMOS half of the same gate} 1560 1640 0 0 0.2 0.2 {}
 T {Wake reset, summing nodes on vcmi} 2100 1600 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MP_hold_p l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=lhold1s lab=refp}
+C {lab_pin.sym} -20 1800 0 0 {name=lhold1g lab=wake_b}
+C {lab_pin.sym} 20 1830 0 1 {name=lhold1d lab=hold_p}
+C {lab_pin.sym} 20 1800 0 1 {name=lhold1b lab=vdda}
+T {wake hold of vcm from refp, three times the NMOS width for equal on-resistance at 0.9 V} 60 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 1800 0 0 {name=R_hold_p w=2u l=4u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 1770 0 1 {name=lhold2p lab=hold_p}
+C {lab_pin.sym} 500 1830 0 1 {name=lhold2m lab=vcm}
+T {about 560 ohm, ten times the switch, so switch spread moves vcm by a few mV} 560 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=R_hold_n w=2u l=4u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1770 0 1 {name=lhold3p lab=vcm}
+C {lab_pin.sym} 1000 1830 0 1 {name=lhold3m lab=hold_n}
+T {same as the refp side, so the hold sits at the ladder's midpoint} 1060 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=MN_hold_n l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 1 {name=lhold4d lab=hold_n}
+C {lab_pin.sym} 1480 1800 0 0 {name=lhold4g lab=wake}
+C {lab_pin.sym} 1520 1830 0 1 {name=lhold4s lab=refn}
+C {lab_pin.sym} 1520 1800 0 1 {name=lhold4b lab=vssa}
+T {wake hold of vcm to refn, about 60 ohm at 0.9 V of gate drive} 1560 1840 0 0 0.2 0.2 {}
+T {Wake hold of vcm, about 300 ohm while the OTA outputs sit on it} 2100 1800 0 0 0.5 0.5 {}
