@@ -26,8 +26,9 @@ C {ipin.sym} -400 360 0 0 {name=p19 lab=phi2d}
 C {ipin.sym} -400 380 0 0 {name=p20 lab=phi2d_b}
 C {ipin.sym} -400 400 0 0 {name=p23 lab=wake}
 C {ipin.sym} -400 420 0 0 {name=p24 lab=wake_b}
-C {iopin.sym} -400 440 0 0 {name=p21 lab=vdda}
-C {iopin.sym} -400 460 0 0 {name=p22 lab=vssa}
+C {ipin.sym} -400 440 0 0 {name=p25 lab=pd}
+C {iopin.sym} -400 460 0 0 {name=p21 lab=vdda}
+C {iopin.sym} -400 480 0 0 {name=p22 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN_bottom_p l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=bp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=phi1}
@@ -274,3 +275,16 @@ C {lab_pin.sym} 1520 1830 0 1 {name=lhold4s lab=refn}
 C {lab_pin.sym} 1520 1800 0 1 {name=lhold4b lab=vssa}
 T {wake hold of vcm to refn, about 60 ohm at 0.9 V of gate drive} 1560 1840 0 0 0.2 0.2 {}
 T {Wake hold of vcm, about 300 ohm while the OTA outputs sit on it} 2100 1800 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MN_off_sp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=loff0d lab=sp}
+C {lab_pin.sym} -20 2000 0 0 {name=loff0g lab=pd}
+C {lab_pin.sym} 20 2030 0 1 {name=loff0s lab=vcmi}
+C {lab_pin.sym} 20 2000 0 1 {name=loff0b lab=vssa}
+T {holds the summing node on vcmi, which bias grounds in power-down, so the OTA pair stays off} 60 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=MN_off_sn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1970 0 1 {name=loff1d lab=sn}
+C {lab_pin.sym} 480 2000 0 0 {name=loff1g lab=pd}
+C {lab_pin.sym} 520 2030 0 1 {name=loff1s lab=vcmi}
+C {lab_pin.sym} 520 2000 0 1 {name=loff1b lab=vssa}
+T {same for the other summing node} 560 2040 0 0 0.2 0.2 {}
+T {Power-down hold of the summing nodes} 2100 2000 0 0 0.5 0.5 {}

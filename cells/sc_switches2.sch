@@ -34,8 +34,9 @@ C {ipin.sym} -400 520 0 0 {name=p27 lab=phi2d}
 C {ipin.sym} -400 540 0 0 {name=p28 lab=phi2d_b}
 C {ipin.sym} -400 560 0 0 {name=p31 lab=wake}
 C {ipin.sym} -400 580 0 0 {name=p32 lab=wake_b}
-C {iopin.sym} -400 600 0 0 {name=p29 lab=vdda}
-C {iopin.sym} -400 620 0 0 {name=p30 lab=vssa}
+C {ipin.sym} -400 600 0 0 {name=p33 lab=pd}
+C {iopin.sym} -400 620 0 0 {name=p29 lab=vdda}
+C {iopin.sym} -400 640 0 0 {name=p30 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN_sample_p l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=xap}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=phi1d}
@@ -453,3 +454,16 @@ C {lab_pin.sym} 1520 3170 0 1 {name=lwk4s lab=vcmi}
 C {lab_pin.sym} 1520 3200 0 1 {name=lwk4b lab=vdda}
 T {PMOS half of the same gate} 1560 3240 0 0 0.2 0.2 {}
 T {Wake reset, summing nodes on vcmi} 2100 3200 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MN_off_s2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=loff0d lab=s2p}
+C {lab_pin.sym} -20 3400 0 0 {name=loff0g lab=pd}
+C {lab_pin.sym} 20 3430 0 1 {name=loff0s lab=vcmi}
+C {lab_pin.sym} 20 3400 0 1 {name=loff0b lab=vssa}
+T {holds the summing node on vcmi, which bias grounds in power-down, so the OTA pair stays off} 60 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3400 0 0 {name=MN_off_s2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 3370 0 1 {name=loff1d lab=s2n}
+C {lab_pin.sym} 480 3400 0 0 {name=loff1g lab=pd}
+C {lab_pin.sym} 520 3430 0 1 {name=loff1s lab=vcmi}
+C {lab_pin.sym} 520 3400 0 1 {name=loff1b lab=vssa}
+T {same for the other summing node} 560 3440 0 0 0.2 0.2 {}
+T {Power-down hold of the summing nodes} 2100 3400 0 0 0.5 0.5 {}

@@ -12,7 +12,7 @@
 * Blocks
 * -----------------------------------------------------------------------------
 xswitches ap an bp bn sp sn vcmi vcm refp refn y y_b
-+ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b wake wake_b vdda vssa sc_switches1
++ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b wake wake_b pd vdda vssa sc_switches1
 xcaps     ap an bp bn sp sn v1p v1n vssa cap_array1
 xota      sp sn v1n v1p vcm ib phi1 phi1_b phi2 phi2_b pd wake wake_b vdda vssa ota1
 

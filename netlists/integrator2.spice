@@ -12,7 +12,7 @@
 * Blocks
 * -----------------------------------------------------------------------------
 xswitches v1p v1n xap xan xbp xbn xdp xdn b2p b2n s2p s2n vcmi vcm refp refn
-+ y1 y1_b y2 y2_b phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b wake wake_b vdda vssa sc_switches2
++ y1 y1_b y2 y2_b phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b wake wake_b pd vdda vssa sc_switches2
 xcaps     xap xan xbp xbn xdp xdn b2p b2n s2p s2n v2p v2n vssa cap_array2
 xota      s2p s2n v2n v2p vcm ib phi1 phi1_b phi2 phi2_b pd wake wake_b vdda vssa ota2
 
