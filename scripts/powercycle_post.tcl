@@ -136,7 +136,12 @@ proc powercycle::density_after {y1_times bits from end input_fs} {
 # -----------------------------------------------------------------------------
 # Figures from one run folder
 # -----------------------------------------------------------------------------
-proc powercycle_figures {folder} {
+
+# Returns the figures and the reasons why any starting state gave none. A
+# missing or garbled input is an error. A state whose CM does not return, or
+# whose modulator does not run after wake-up, prints none of its figures, and
+# then wake_ns is not printed either, so the row wakeup has no value.
+proc powercycle::measure {folder} {
     set parameters [waveform::read_parameters [file join $folder powercycle_params.txt] \
         {period cm_first y1_first release1 assert2 release2 assert3 release3 stop plates_stop
          tolerance settle_band input_fs vdd}]
@@ -156,6 +161,7 @@ proc powercycle_figures {folder} {
     }
 
     set figures {}
+    set problems {}
     set wake_times {}
     foreach {state run release end} [list \
             discharged $main $release1 $assert2 \
@@ -163,14 +169,20 @@ proc powercycle_figures {folder} {
             plates     $plates $release1 $plates_stop \
             short      $main $release3 $stop] {
         set cm_times [dict get $run cm_times]
-        set wake [powercycle::settle_after $cm_times [dict get $run cm] $release $end \
-            [dict get $reference cm] $tolerance "the $state first-integrator CM"]
-        set density_error [powercycle::density_after [dict get $run y1_times] [dict get $run bits] \
-            [expr {$release + $wake}] $end $input_fs]
-        set bias [powercycle::settle_after $cm_times [dict get $run pb] $release $end \
-            [dict get $reference pb] $settle_band "the $state bias core pb"]
-        set ladder [powercycle::settle_after $cm_times [dict get $run vcm] $release $end \
-            [dict get $reference vcm] $settle_band "the $state ladder vcm"]
+        set failed [catch {
+            set wake [powercycle::settle_after $cm_times [dict get $run cm] $release $end \
+                [dict get $reference cm] $tolerance "the $state first-integrator CM"]
+            set density_error [powercycle::density_after [dict get $run y1_times] [dict get $run bits] \
+                [expr {$release + $wake}] $end $input_fs]
+            set bias [powercycle::settle_after $cm_times [dict get $run pb] $release $end \
+                [dict get $reference pb] $settle_band "the $state bias core pb"]
+            set ladder [powercycle::settle_after $cm_times [dict get $run vcm] $release $end \
+                [dict get $reference vcm] $settle_band "the $state ladder vcm"]
+        } message]
+        if {$failed} {
+            lappend problems $message
+            continue
+        }
         lappend figures \
             wake_${state}_ns          [expr {1e9 * $wake}] \
             bias_settle_${state}_ns   [expr {1e9 * $bias}] \
@@ -182,12 +194,46 @@ proc powercycle_figures {folder} {
     }
 
     # The row holds the slowest of the three starting states
-    return [list wake_ns [tcl::mathfunc::max {*}$wake_times] {*}$figures]
+    if {[llength $problems] == 0} {
+        set figures [list wake_ns [tcl::mathfunc::max {*}$wake_times] {*}$figures]
+    }
+    return [list $figures $problems]
+}
+
+# Every figure, or an error naming the first state that gave none
+proc powercycle_figures {folder} {
+    lassign [powercycle::measure $folder] figures problems
+    if {[llength $problems] > 0} {
+        error [lindex $problems 0]
+    }
+    return $figures
 }
 
 # -----------------------------------------------------------------------------
 # Post script entry
 # -----------------------------------------------------------------------------
+
+# The figures that could be measured are printed, with the reasons for any
+# that could not on stderr, so that the power-down current keeps its value
+# when the wake-up row has none.
+proc powercycle::post {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "powercycle_post: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {powercycle::measure $::env(SIGNOFF_DIR)} found]} {
+        puts stderr "powercycle_post: $found"
+        exit 1
+    }
+    lassign $found figures problems
+    foreach problem $problems {
+        puts stderr "powercycle_post: no wake-up figure: $problem"
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    waveform::post powercycle_post powercycle_figures
+    powercycle::post
 }

@@ -152,6 +152,12 @@ check stuck_y1_fails [fails {powercycle_figures [powercycle_case {-0.3 0.2 0.05 
 check late_wake_fails [fails {powercycle_figures [powercycle_case {-0.3 0.2 0.05 0.5} \
     {40e-9 20e-9 10e-9 70e-9}]} "*fewer than 16*"]
 
+# A state that gives no figure leaves wake_ns out, and the others printed
+lassign [powercycle::measure [powercycle_case {-0.3 0.2 0.05 0.5} {40e-9 20e-9 10e-9 1e-3}]] figures problems
+check partial_no_row    [expr {![dict exists $figures wake_ns]}] $figures
+check partial_others    [near [dict get $figures wake_discharged_ns] 148.5 1e-6] $figures
+check partial_no_plates [expr {![dict exists $figures wake_plates_ns] && [llength $problems] == 1}] $problems
+
 # Missing and garbled input
 set folder [scratch]
 check missing_params_fails [fails {powercycle_figures $folder} "no file*"]
