@@ -6,6 +6,9 @@ golden-mash comparator decision, t following and offset
 * -----------------------------------------------------------------------------
 * Timing
 * -----------------------------------------------------------------------------
+* pd clears the wake counter at the start, and its wake reset holds phi1 high
+* for eight clock periods after pd falls, so the decisions begin at tclk, ten
+* periods after the clock starts, and every pattern below is delayed by lead.
 * The clk pin rises at tclk + k period (decision k) and clock_gen makes phi1,
 * the comparator's clock, from it. t, t_en and the input move 0.2 ns after each
 * clk fall, as the engine launches t, which is about when phi1 falls. Decisions
@@ -13,7 +16,8 @@ golden-mash comparator decision, t following and offset
 * decision follows its own t, and the last three are 1 mV decisions around the
 * trip point. The size of t has a bench of its own (tsize).
 .param period  = 12.5n
-.param tclk    = 3n
+.param lead    = 125n
+.param tclk    = {3n + lead}
 .param tlaunch = 6.45n
 .param tread   = 5.5n
 .param first   = 10
@@ -38,20 +42,20 @@ vrefp srefp 0 0.9
 vrefn srefn 0 0.3
 rrefp srefp refp 50
 rrefn srefn refn 50
-vpd   spd   0 0
+vpd   spd   0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 rpd   spd   pd   50
 
-vclk sclk 0 pulse(0 {vdd} {tclk - 25p} 50p 50p {period / 2 - 50p} {period})
+vclk sclk 0 pulse(0 {vdd} {tclk - lead - 25p} 50p 50p {period / 2 - 50p} {period})
 rclk sclk clk 50
 
 * t after the trip point is PRBS7 (x^7 + x^6 + 1, all-ones seed), bits 35 to 50
 vt   st   0 pwl(
 + 0n 0 146.95n 0 147n {vdd} 159.45n {vdd} 159.5n 0
 + 196.95n 0 197n {vdd} 209.45n {vdd} 209.5n 0 221.95n 0 222n {vdd}
-+ 246.95n {vdd} 247n 0 271.95n 0 272n {vdd} 309.45n {vdd} 309.5n 0)
++ 246.95n {vdd} 247n 0 271.95n 0 272n {vdd} 309.45n {vdd} 309.5n 0) td={lead}
 rt   st   t    50
 vten sten 0 pwl(
-+ 0n 0 121.95n 0 122n {vdd} 321.95n {vdd} 322n 0)
++ 0n 0 121.95n 0 122n {vdd} 321.95n {vdd} 322n 0) td={lead}
 rten sten t_en 50
 
 * -----------------------------------------------------------------------------
@@ -66,13 +70,13 @@ vinp   sinp  0 pwl(
 + 159.45n 0.5900 159.5n 0.6100 196.95n 0.6100 197n 0.5900 209.45n 0.5900
 + 209.5n 0.6100 221.95n 0.6100 222n 0.5900 246.95n 0.5900 247n 0.6100
 + 271.95n 0.6100 272n 0.5900 309.45n 0.5900 309.5n 0.6100 321.95n 0.6100
-+ 322n 0.5995 334.45n 0.5995 334.5n 0.6005 346.95n 0.6005 347n 0.5995)
++ 322n 0.5995 334.45n 0.5995 334.5n 0.6005 346.95n 0.6005 347n 0.5995) td={lead}
 vinn   sinn  0 pwl(
 + 0n 0.6000 121.95n 0.6000 122n 0.5900 146.95n 0.5900 147n 0.6100
 + 159.45n 0.6100 159.5n 0.5900 196.95n 0.5900 197n 0.6100 209.45n 0.6100
 + 209.5n 0.5900 221.95n 0.5900 222n 0.6100 246.95n 0.6100 247n 0.5900
 + 271.95n 0.5900 272n 0.6100 309.45n 0.6100 309.5n 0.5900 321.95n 0.5900
-+ 322n 0.6005 334.45n 0.6005 334.5n 0.5995 346.95n 0.5995 347n 0.6005)
++ 322n 0.6005 334.45n 0.6005 334.5n 0.5995 346.95n 0.5995 347n 0.6005) td={lead}
 vtrimp sinpt sinp 0
 vtrimn sinnt sinn 0
 rinp   sinpt inp  1k
@@ -84,7 +88,7 @@ xcinn  inn   vssa cap_cmim w=17.2u l=17.2u m=1
 * Comparator, ladder and loads
 * -----------------------------------------------------------------------------
 xclock clk pd t_en phi1 phi1_b phi1d phi1d_b phi1s phi1s_b phi1z phi1z_b
-+ phi2 phi2_b phi2d phi2d_b vdda vssa clock_gen
++ phi2 phi2_b phi2d phi2d_b wake wake_b vdda vssa clock_gen
 xref   refp refn pd vcm vtp vtn vdda vssa ref_ladder
 xdut   inp inn phi1 t t_en vtp vtn vcm y y_b vdda vssa comparator
 

@@ -61,19 +61,19 @@ vten t_en 0 0
 * Stage 1 with its loads
 * -----------------------------------------------------------------------------
 xclock clk pd t_en phi1 phi1_b phi1d phi1d_b phi1s phi1s_b phi1z phi1z_b
-+ phi2 phi2_b phi2d phi2d_b vdda 0 clock_gen
++ phi2 phi2_b phi2d phi2d_b wake wake_b vdda 0 clock_gen
 xbias  ibias pd vcmi ib1 ib2 vdda 0 bias
 xref   refp refn pd vcm vtp vtn vdda 0 ref_ladder
 
 xsamplep vinp ap phi1s phi1s_b vdda 0 bootstrap_switch
 xsamplen vinn an phi1s phi1s_b vdda 0 bootstrap_switch
 xint1    ap an v1p v1n y1 y1_b vcmi vcm refp refn ib1
-+ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd 0 vdda vdda 0 integrator1
++ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd wake wake_b vdda 0 integrator1
 
 * Comparator 1 and the whole second stage load v1 as in the modulator
 xcmp1 v1p v1n phi1 0 0 vtp vtn vcm yc1 yc1_b vdda 0 comparator
 xint2 v1p v1n v2p v2n y1 y1_b y2 y2_b vcmi vcm refp refn ib2
-+ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b pd 0 vdda vdda 0 integrator2
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b pd wake wake_b vdda 0 integrator2
 xcmp2 v2p v2n phi1 0 0 vtp vtn vcm y2 y2_b vdda 0 comparator
 
 * -----------------------------------------------------------------------------

@@ -109,7 +109,7 @@ ryb  syb  y_b 50
 xsamplep vinp ap phi1s phi1s_b vdda 0 bootstrap_switch
 xsamplen vinn an phi1s phi1s_b vdda 0 bootstrap_switch
 xswitches ap an bp bn sp sn vcmi vcm refp refn y y_b
-+ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b 0 vdda vdda 0 sc_switches1
++ phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b 0 vdda 0 vdda 0 sc_switches1
 xcaps ap an bp bn sp sn v1p v1n 0 cap_array1
 
 * -----------------------------------------------------------------------------
