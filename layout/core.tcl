@@ -595,11 +595,13 @@ set nmos {
     {MN_bottom_p    sg13_lv_nmos 16 0.13  4 bp           phi1    vcmi         vssa}
     {MN_transfer_p  sg13_lv_nmos 16 0.13  4 bp           phi2    sp           vssa}
     {MN_wake_p      sg13_lv_nmos  2 0.13  1 sp           wake    vcmi         vssa}
+    {MN_off_sp      sg13_lv_nmos  1 0.13  1 sp           pd      vcmi         vssa}
     {MN_zero_p      sg13_lv_nmos 16 0.13  4 ap           phi1z   vcm          vssa}
     {MN_ref_ap      sg13_lv_nmos 16 0.13  4 ap           down    refn         vssa}
     {MN_ref_an      sg13_lv_nmos 16 0.13  4 an           up      refn         vssa}
     {MN_zero_n      sg13_lv_nmos 16 0.13  4 an           phi1z   vcm          vssa}
     {MN_wake_n      sg13_lv_nmos  2 0.13  1 sn           wake    vcmi         vssa}
+    {MN_off_sn      sg13_lv_nmos  1 0.13  1 sn           pd      vcmi         vssa}
     {MN_transfer_n  sg13_lv_nmos 16 0.13  4 bn           phi2    sn           vssa}
     {MN_bottom_n    sg13_lv_nmos 16 0.13  4 bn           phi1    vcmi         vssa}
     {MNA_up_b       sg13_lv_nmos  4 0.13  1 up_b         phi2d   up_b_stack   vssa}
@@ -610,6 +612,7 @@ set nmos {
     {MNB_down_b     sg13_lv_nmos  4 0.13  1 down_b_stack y_b     vssa         vssa}
     {MNA_down       sg13_lv_nmos  2 0.13  1 down         phi2d_b vssa         vssa}
     {MNB_down       sg13_lv_nmos  2 0.13  1 down         y       vssa         vssa}
+    {MN_hold_n      sg13_lv_nmos  8 0.13  2 hold_n       wake    refn         vssa}
 }
 set pmos {
     {MP_bottom_p    sg13_lv_pmos 64 0.13 16 bp           phi1_b  vcmi         vdda}
@@ -630,9 +633,16 @@ set pmos {
     {MPB_down_b     sg13_lv_pmos  4 0.13  1 down_b       y_b     vdda         vdda}
     {MPA_down       sg13_lv_pmos  6 0.13  1 down         phi2d_b down_stack   vdda}
     {MPB_down       sg13_lv_pmos  6 0.13  1 down_stack   y       vdda         vdda}
+    {MP_hold_p      sg13_lv_pmos 24 0.13  4 hold_p       wake_b  refp         vdda}
+}
+
+# Instance, model, W and L in um, ends
+set passives {
+    {R_hold_p       rppd          2 4              hold_p       vcm}
+    {R_hold_n       rppd          2 4              vcm          hold_n}
 }
 draw_cell sc_switches1 {ap an bp bn sp sn vcmi vcm refp refn y y_b phi1 phi1_b \
-    phi1z phi1z_b phi2 phi2_b phi2d phi2d_b wake wake_b vdda vssa} $nmos $pmos
+    phi1z phi1z_b phi2 phi2_b phi2d phi2d_b wake wake_b pd vdda vssa} $nmos $pmos $passives
 
 # =============================================================================
 # ota1
