@@ -278,3 +278,43 @@ a higher vcmi, left slow_cold at 5.77 to 5.82 ns.
 The integrator bench took 6.7 CPU minutes at typ. Trap with KLU, a 100 ps maximum step,
 a start near the wake-reset state and a window of 250 to 325 ns bring it to 3.1 CPU
 minutes, with settle_ns within 0.001 ns of gear's at typ and slow_cold.
+
+1.31 Wake counter
+-----------------
+The wake reset is a ripple counter of four static flip-flops in clock_gen, each a
+NAND master and a NOR slave built with transmission gates, so that pd clears both
+latches whatever the clock level. It holds phi1 high and phi2 low for eight clk rises
+after pd falls, about 86 ns, and releases the phases at a clock rise, with the same
+non-overlap as before (302 ps at typ, 489 ps at slow_cold). If pd falls within about
+50 ps before clk falls, the counter's first clock is a runt and the count is uncertain
+by one period. The counter added 98 devices to clock_gen (76 to 174).
+
+1.32 vcm dragged during the wake reset
+--------------------------------------
+
+During the wake reset the OTA outputs pushed up to about 80 uA into vcm through the
+wake switches, and the 7.6 kohm ladder let vcm move by 250 mV either way. A 560 ohm
+hold from refp and from refn to vcm during the wake reset, in sc_switches1, cuts this to
+about 60 mV.
+
+1.33 Power-down current that only the whole macro draws
+-------------------------------------------------------
+
+In power-down the summing nodes of both integrators floated at their running level of
+about 0.7 V, so each OTA pair stayed on into its off tail, which is 240 um wide, and
+leaked 9.46 uA at fast_hot (5.8 uA in integrator 1 and 2.9 uA in integrator 2). A 1 um
+NMOS gated by pd now ties each summing node to vcmi, which the bias cell grounds in
+power-down, and the macro draws 1.78 uA at fast_hot (powercycle bench, schematic). Cf
+then holds the whole supply in power-down, and its charge disturbs vcmi at wake-up.
+
+1.34 Wake-up still slow
+-----------------------
+
+With the wake reset and the power-down ties the output common mode of the first
+integrator still takes 387 to 487 ns to return within 10 mV of its running level (a
+diagnostic read without the bench's gates). In the wake reset the OTA loads and tails
+do not balance, and the difference flows through the wake switches into vcm, so the
+output common mode starts about 100 mV off (340 mV from plates at vdda); the running
+common mode itself sits 72 to 87 mV above vcm, which the CMFB's offset sets; and the
+bias core's bias settles within 1 mV only 250 to 300 ns after release at the slow
+corners. The row wakeup stays open.
