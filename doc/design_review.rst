@@ -171,5 +171,97 @@ covered now or which listed part will cover it.
      - medium
      - While t_en is high, clock_gen holds the bootstrap switches off and drives phi1z,
        which puts both Cs1 input plates on vcm in the sampling phase.
-     - clock_gen and sc_switches1 schematics; a transistor bench of the switching
-       is not built yet (listed)
+     - calibration bench, rows t_step and input_leak
+
+3 Review of the first circuit
+=============================
+
+The first circuit ran on transistors at typical and showed the failing cases below,
+which were then worked through the revised plan by reading and calculation. The table
+gives each case, its severity, the fix now in the circuit or the reason it is still
+open, and the bench that covers it. The figures are schematic runs unless a row says
+extracted, and rows still open stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - In power-down ota1 pulls its outputs, the CMFB sense node and the load gates to
+       vdda, so the sense capacitors lose their charge, and the first circuit woke in
+       362 to 437 ns against 200 ns.
+     - high
+     - A wake counter in clock_gen holds the phases in their sampling state for eight
+       clock periods after pd falls, while the OTA outputs sit on vcm, the sense nodes
+       on the load replica's bias and the summing nodes on vcmi. Wake-up still takes
+       387 to 487 ns (open, see the design notes).
+     - powercycle bench, row wakeup
+   * - DR14
+     - With the wake reset pinning the output common mode, a macro whose bias never
+       starts would read a wake-up of about 2 ns.
+     - high
+     - The common mode is read against its running value before pd, as the last time
+       it leaves the 10 mV band, and no figure is printed unless y1 toggles after
+       release and the +0.5 FS density after wake-up is within 0.05 FS. Three starting
+       states and a pd pulse shorter than a clock period are run.
+     - powercycle bench and its post script tests
+   * - DR15
+     - The macro drew 9.55 uA in power-down at fast_hot while its blocks alone drew
+       1.4 uA.
+     - high
+     - The summing nodes floated at their running level and kept each OTA pair on into
+       its off tail. A pd-gated NMOS now ties each summing node to vcmi, and the macro
+       draws 1.78 uA at fast_hot. The bench prints each block's current.
+     - powercycle bench, row powerdown_current
+   * - DR16
+     - A whole-macro period cost 2.1 CPU seconds, so the modulator and agreement runs
+       alone would pass the 200 CPU minutes that CI can spend on 2 cores.
+     - high
+     - Relaxed tolerances with KLU, one thread a run, saved nodes only and a density
+       window that opens once the loop has settled. A modulator run at typ still takes
+       about 8.5 CPU minutes against 6 (open, listed as cpu_budget).
+     - README, CPU minutes of each bench
+   * - DR17
+     - The OTA1 and OTA2 windows stack in the SNDR budget.
+     - high
+     - OTA2 is held at 26 dB or more and reads 28.3 to 31.2 dB. The window runs of the
+       model come with the model.
+     - loop2 bench, row ota2_gain; model bench (not built yet)
+   * - DR21
+     - loop1 and loop2 reached their operating point through ngspice's transient
+       fallback, which at slow_cold gave a skewed point.
+     - medium
+     - The fallback is turned off in both benches, and each prints op_converged only
+       after a successful operating point, at every corner and sample.
+     - loop1 and loop2
+   * - FC1
+     - OTA1's gain spanned 20.4 to 23.7 dB over the corners against 22.5 to 23.5 dB.
+     - high
+     - A wider tail and a lower vcmi bring the span to 21.7 to 23.4 dB, and ten samples
+       at typ hold 23.05 to 23.25 dB. slow_hot is still low (open).
+     - loop1 bench, row ota1_gain with ten samples
+   * - FC2
+     - The first integrator settled in 5.87 ns at slow_cold against 5 ns.
+     - high
+     - The running summing-node common mode sits under vcmi and starves OTA1's tail
+       (open, see the design notes).
+     - integrator bench, row settling, and the extracted core in signoff/core.toml
+   * - FC3
+     - A 1 mV comparator decision took 1.37 ns at slow_cold against 1 ns.
+     - medium
+     - Output NOR gates one gate after each latch input and a front end four times as
+       wide give 0.96 ns, and 300 fF on each auxiliary gate keeps t at 162 mV or more
+       in ten samples.
+     - comparator bench, row comparator_decision; tsize bench, row t_size
+   * - FC4
+     - The powercycle run stopped at slow_cold with a time step too small at refp.
+     - medium
+     - With the wake reset the run finishes at every corner. The same stop was seen
+       again in other whole-macro runs under particular time steps, and its cause is
+       not found.
+     - powercycle, modulator and calibration benches
