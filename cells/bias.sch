@@ -81,28 +81,28 @@ C {lab_pin.sym} 1480 400 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 1520 370 0 1 {name=l45 lab=vdda}
 C {lab_pin.sym} 1520 400 0 1 {name=l46 lab=vdda}
 T {ota2 bias current, 1 times the core current} 1560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPI l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPI l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l47 lab=vcmi}
 C {lab_pin.sym} -20 600 0 0 {name=l48 lab=pb}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vdda}
-T {replica current} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MREP l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica current, 8 times the core current, so that vcmi recharges the bottom plates of both stages within phi1} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MREP l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l51 lab=vcmi}
 C {lab_pin.sym} 480 600 0 0 {name=l52 lab=vcmi}
 C {lab_pin.sym} 520 630 0 1 {name=l53 lab=cr}
 C {lab_pin.sym} 520 600 0 1 {name=l54 lab=vssa}
 T {pair replica, drain half, at pair current density} 560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MREPS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MREPS l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l55 lab=cr}
 C {lab_pin.sym} 980 600 0 0 {name=l56 lab=vcmi}
 C {lab_pin.sym} 1020 630 0 1 {name=l57 lab=nx}
 C {lab_pin.sym} 1020 600 0 1 {name=l58 lab=vssa}
 T {pair replica, source half} 1060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RREP w=1u l=32.82u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RREP w=1u l=32.82u model=rppd body=vssa spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 1500 570 0 1 {name=l59 lab=nx}
 C {lab_pin.sym} 1500 630 0 1 {name=l60 lab=vssa}
-T {replica source resistor, 4 series units of 1 x 8 um as drawn, its drop tracks the tail saturation voltage and leaves the pair drains their headroom; one device here, l adds the 3 inner head pairs} 1560 640 0 0 0.2 0.2 {}
+T {replica source resistor, 8 parallel chains of 4 series units of 1 x 8 um as drawn, its drop tracks the tail saturation voltage and leaves the pair drains their headroom; one device here, l adds the 3 inner head pairs} 1560 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSTART l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l61 lab=pb}
 C {lab_pin.sym} -20 800 0 0 {name=l62 lab=st}
