@@ -16,8 +16,8 @@ golden-mash first integrator settling with its real loads
 * moves during phi2 and y1 1 ns after the clock rises, as the comparator's does.
 .param period   = 12.5n
 .param tclk     = 0.5n
-.param settle   = 250n
-.param tstop    = 325n
+.param settle   = 150n
+.param tstop    = 225n
 .param fraction = 2m
 
 .csparam first_phase = {settle}
@@ -106,8 +106,10 @@ xw_vcm   vcm   0 cparasitic c=20f
 
 * Trap gives the settling figure of gear to 0.01 ns here in half its time,
 * and the 100 ps step cap still resolves the 0.7 ns settling time constant.
-* The measured phases start at 250 ns, where the figure is within 0.03 ns of
-* its value 300 to 500 ns after the start.
+* The measured phases start at 150 ns. With vcmi driven by the stronger
+* replica the figure there is within 0.02 ns of its value 250 to 325 ns after
+* the start at typ and slow_cold. Starting at 100 ns moved it by 0.06 ns at
+* slow_cold, where the output common mode is still settling.
 .option method=trap klu
 .save v(v1p) v(v1n) v(phi2)
 .tran 5p {tstop} {settle} 100p uic
