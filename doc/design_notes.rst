@@ -318,3 +318,58 @@ output common mode starts about 100 mV off (340 mV from plates at vdda); the run
 common mode itself sits 72 to 87 mV above vcm, which the CMFB's offset sets; and the
 bias core's bias settles within 1 mV only 250 to 300 ns after release at the slow
 corners. The row wakeup stays open.
+
+1.35 Summing nodes under vcmi
+-----------------------------
+
+vcmi came from a replica diode that carried only the 13 uA of the bias core, so it
+could not source current. In each phi1 the bottom plates of both stages pulled it
+about 0.3 V down, and the replica won back only 0.03 V before phi1 ended, so the
+plates and then the summing nodes sat 0.11 to 0.15 V under vcmi and OTA1's tail fell
+to 0.004 to 0.09 V. Read in phi2 vcmi looked right, and the loop benches tie the OTA
+inputs to vcmi, so neither showed it. The replica now carries eight times the core
+current with every device scaled by eight, vcmi holds 0.618 V at the end of phi1 at
+typ, and the tail keeps 0.09 to 0.18 V. Settling at typ went from 5.29 to 4.88 ns
+(integrator bench, schematic). A 2 pF decoupling capacitor on vcmi added nothing
+once the replica was stronger.
+
+1.36 Output common mode above vcm
+---------------------------------
+
+The OTA loads need a gate voltage about 70 mV above the replica bias vbp, because the
+tail, with 0.13 to 0.18 V across it, carries less than its tenfold share of ib while
+the load replica assumes the full ratio. The CMFB therefore holds the outputs about 70
+mV above vcm. A size change of MREF or MREFSINK is the next step and has not been run.
+
+1.37 Settling at the slow corners
+---------------------------------
+
+When the DAC lands, about 0.5 ns into phi2, the summing node jumps 0.29 V
+differentially, the output first moves the wrong way by 1.3 times its step, and then
+recovers with a time constant of 0.75 to 1 ns, while loop1's 609 MHz crossing at
+slow_cold predicts 0.26 ns. The pair is steered by a large signal, and its gate
+capacitance, about 0.54 pF against Cs1's 0.4 pF, both enlarges the jump and lowers the
+feedback factor. Ten attempts at slow_cold are recorded in the run notes of this
+issue's work: a stronger replica (5.72 ns), 2 pF on vcmi (5.72 ns), OTA1 scaled by
+17/12 with 12 load units (5.64 ns), the replica density raised by a third (5.55 ns),
+the original pair (5.62 ns), tail and loads twice as wide (5.32 ns, rejected as the
+gain at slow_hot fell to 21.27 dB and at the swing extreme to 6.4 dB), three times as
+wide (5.13 ns, rejected as the output common mode fell to 0.40 V), the CMFB refreshed
+in phi2 (5.72 ns) and narrower transfer and bottom-plate PMOS (5.73 ns). The schematic
+settles in 4.88 ns at typ, 3.94 ns at fast_hot, 5.51 ns at slow_hot and 5.74 ns at
+slow_cold. Drawn and extracted, the core adds about 0.8 ns at typ (5.72 ns, signoff sim
+of signoff/core.toml), of which OTA1's own wiring is about half.
+
+1.38 Drawing the core in Magic
+------------------------------
+
+Magic has commands named snap and units that the kit's device generators call, so
+the layout script names its own procedures otherwise. The generators reuse one cell
+for devices of equal parameters and lose the second instance's name, so each call
+passes a unique owner parameter. A single-finger gate contact holds 0.082 um2 of
+Metal1, under the 0.09 um2 of rule M1.d, and turning it off pulls the guard ring into
+pSD.i and pSD.j, so gate contacts get 0.51 x 0.21 um Metal1 pads. Magic writes rppd
+without its EXTBlock layer, which LVS reads as a short, so the script adds it as a mask
+hint and writes its values into the saved .mag itself. With the array's tracks in
+alphabetical order sp ran beside sn and v1n with 31 fF and 28 fF of coupling; ordered
+ap, bp, v1p, sp, vssa, sn, v1n, bn, an and at a 0.8 um pitch, sp carries 71 fF in all.
