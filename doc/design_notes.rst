@@ -349,15 +349,16 @@ differentially, the output first moves the wrong way by 1.3 times its step, and 
 recovers with a time constant of 0.75 to 1 ns, while loop1's 609 MHz crossing at
 slow_cold predicts 0.26 ns. The pair is steered by a large signal, and its gate
 capacitance, about 0.54 pF against Cs1's 0.4 pF, both enlarges the jump and lowers the
-feedback factor. Ten attempts were run at slow_cold: a stronger replica (5.72 ns), 2 pF on vcmi (5.72 ns), OTA1 scaled by
-17/12 with 12 load units (5.64 ns), the replica density raised by a third (5.55 ns),
-the original pair (5.62 ns), tail and loads twice as wide (5.32 ns, rejected as the
-gain at slow_hot fell to 21.27 dB and at the swing extreme to 6.4 dB), three times as
-wide (5.13 ns, rejected as the output common mode fell to 0.40 V), the CMFB refreshed
-in phi2 (5.72 ns) and narrower transfer and bottom-plate PMOS (5.73 ns). The schematic
-settles in 4.88 ns at typ, 3.94 ns at fast_hot, 5.51 ns at slow_hot and 5.74 ns at
-slow_cold. Drawn and extracted, the core adds about 0.8 ns at typ (5.72 ns, integrator
-bench on the extracted core), of which OTA1's own wiring is about half.
+feedback factor. Ten attempts were run at slow_cold: a stronger replica (5.72 ns), 2
+pF on vcmi (5.72 ns), OTA1 scaled by 17/12 with 12 load units (5.64 ns), the replica
+density raised by a third (5.55 ns), the original pair (5.62 ns), tail and loads twice
+as wide (5.32 ns, rejected as the gain at slow_hot fell to 21.27 dB and at the swing
+extreme to 6.4 dB), three times as wide (5.13 ns, rejected as the output common mode
+fell to 0.40 V), the CMFB refreshed in phi2 (5.72 ns) and narrower transfer and
+bottom-plate PMOS (5.73 ns). The schematic settles in 4.88 ns at typ, 3.94 ns at
+fast_hot, 5.51 ns at slow_hot and 5.74 ns at slow_cold. Drawn and extracted, the core
+adds about 0.8 ns at typ (5.72 ns, integrator bench on the extracted core), of which
+OTA1's own wiring is about half.
 
 1.38 Drawing the core in Magic
 ------------------------------
