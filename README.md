@@ -7,9 +7,12 @@ SG13G2 for the receive chain of a radio. It digitises a 1.25 MHz channel at 80 M
 leak is left in the analog loop and cancelled digitally. A sign-data LMS engine adds a
 pseudo-random sequence at the first comparator through an auxiliary input pair and adapts
 an 8-tap FIR on the second-stage bitstream, so that the digital filters match the leaky
-analog transfer functions. The macro can be powered down. The engine here is a first
-cut that forms the output word with the nominal taps; its adaptation, and the freeze of
-the taps through power-down, are listed in signoff/pending.
+analog transfer functions. The macro can be powered down, and a wake reset in the clock
+generator puts every capacitor back on its operating charge for eight clock periods
+after pd falls. The core (both bootstrapped switches and the first integrator) is
+drawn and extracted. The engine here is a first cut that forms the output word with
+the nominal taps; its adaptation, and the freeze of the taps through power-down, are
+listed in signoff/pending.
 
 ## 1 Block diagram
 
@@ -32,47 +35,115 @@ the taps through power-down, are listed in signoff/pending.
 
 ## 2 Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one
-`signoff run signoff/modulator.toml` of this tree, at the four corners of the
-specification (typ: tt, 1.20 V, 27 C; slow_hot: ss, 1.08 V, 85 C; slow_cold: ss, 1.08 V,
--40 C; fast_hot: ff, 1.32 V, 85 C) and, where a row asks for it, at fixed-seed mismatch
-samples at typ. A row marked open stands in signoff/pending. The model and calibrated
-figures wait for the real-number model, which is not built yet.
+The figures below come from one `signoff run` of each configuration in signoff/ on this
+tree (`make check`), at the four corners of the specification (typ: tt, 1.20 V, 27 C;
+slow_hot: ss, 1.08 V, 85 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C)
+and, where a row asks for it, at fixed-seed mismatch samples at typ. The four cells of
+the drawn core (bootstrap_switch, ota1, cap_array1, sc_switches1) are simulated
+extracted, with capacitance only, in every bench, and every other cell as its
+schematic with estimated wire loads. A row marked open stands in signoff/pending. The
+model and the calibrated figures wait for the real-number model, which is not built
+yet.
+
+Every row at every corner is given in the table below, from that run.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| density error at +0.5 FS, 256 cycles | at most 0.05 FS | 0.016 | 0.023 | 0.000 | 0.016 | met |
-| density error, 4 mismatch samples | at most 0.05 FS | 0.008 to 0.016 | | | | met |
-| analog supply power | at most 4 mW at typ | 0.96 mW | 0.86 mW | 0.58 mW | 1.57 mW | met |
-| start-up CM error 1 us after the ramp | at most 10 mV | 0.31 | 1.73 | 4.05 | 0.30 | met |
-| sampled-value THD, 1.094 MHz, -1 dBFS | at most -70 dBc | -100.0 | -104.2 | -99.7 | -100.4 | met |
-| THD, 10 mismatch samples | at most -70 dBc | -102.3 to -98.7 | | | | met |
-| first integrator settling to 0.2% | at most 5 ns | 4.87 | 5.58 | 5.87 | 4.07 | open |
-| OTA1 differential / CM phase margin | at least 55 deg | 100.7 / 144.3 | 89.8 / 153.3 | 86.9 / 147.1 | 116.0 / 148.8 | met |
-| OTA2 differential / CM phase margin | at least 55 deg | 101.1 / 123.7 | 87.4 / 124.5 | 85.2 / 130.4 | 97.5 / 118.0 | met |
-| OTA1 DC gain | 22.5 to 23.5 dB | 23.33 | 21.82 | 23.69 | 20.40 | open |
-| OTA2 DC gain | at least 24 dB | 25.67 | 23.99 | 26.41 | 21.04 | open |
-| wake-up, from a discharged macro and after 1 us of power-down | at most 200 ns | 374.5 / 412 | 387 / 437 | no result | 362 / 412 | open |
-| power-down current | at most 2 uA at fast_hot | 0.26 uA | 0.64 uA | 0.011 uA | 9.55 uA | open |
-| injected t, input referred | at least 138 mV | 155.0 | 156.8 | 154.0 | 162.0 | met |
+| density error at +0.5 FS, 256 cycles | at most 0.05 FS | 0.023 | 0.023 | 0.023 | 0.016 | met |
+| density error, 4 mismatch samples | at most 0.05 FS | 0.016 to 0.023 | | | | met |
+| analog supply power | at most 4 mW at typ | 1.21 mW | | | | met |
+| start-up CM error 1 us after the ramp | at most 10 mV | 0.13 | 1.20 | 1.45 | 1.15 | met |
+| sampled-value THD, 1.096 MHz, -1 dBFS | at most -70 dBc | -106.0 | -108.5 | -105.7 | -111.5 | met |
+| THD, 10 mismatch samples | at most -70 dBc | -107.9 to -104.6 | | | | met |
+| first integrator settling to 0.2%, core extracted | at most 5 ns | 5.72 | 5.66 | 5.70 | 5.52 | open |
+| largest step of the settling record | at least 0.4 V | 0.477 | 0.426 | 0.466 | 0.484 | met |
+| OTA1 differential / CM phase margin | at least 55 deg | 112.1 / 145.9 | 98.0 / 154.9 | 95.8 / 145.5 | 106.0 / 152.4 | met |
+| OTA2 differential / CM phase margin | at least 55 deg | 93.4 / 112.8 | 86.7 / 113.1 | 83.8 / 122.3 | 89.0 / 106.7 | met |
+| OTA1 DC gain | 22.5 to 23.5 dB | 23.21 | 21.72 | 23.45 | 22.58 | open |
+| OTA1 DC gain, 10 mismatch samples | 22.5 to 23.5 dB | 23.10 to 23.33 | | | | met |
+| OTA1 DC gain at +/-0.285 V swing (printed only) | | 20.7 | 10.2 | 18.9 | 11.0 | |
+| OTA2 DC gain | at least 26 dB | 30.52 | 28.34 | 31.31 | 29.20 | met |
+| wake-up from pd release | at most 200 ns | no figure | no figure | no figure | no figure | open |
+| power-down current | at most 2 uA at fast_hot | | | | 2.84 uA | open |
+| injected t, input referred | at least 138 mV | 167.3 | 167.9 | 168.5 | 169.6 | met |
+| injected t, 10 mismatch samples | at least 138 mV | 162.3 to 171.1 | | | | met |
 | decisions that miss their period's t | 0 | 0 | 0 | 0 | 0 | met |
-| comparator decision at 1 mV | at most 1 ns | 0.57 | 0.93 | 1.37 | 0.36 | open |
+| comparator decision at 1 mV | at most 1 ns | 0.40 | 0.71 | 0.96 | 0.25 | met |
+| step of v1 that t makes in calibration | at least 135 mV | -1.4 | 2.6 | 15.4 | -0.8 | open |
+| input that reaches Cs1 in calibration | at most 0.01 FS | 0.00002 | 0.0003 | 0.0087 | 0.00001 | met |
 
-At slow_cold the powercycle run stops with a time step too small at node refp after the
-second release of pd, so it gives no wake-up figure there. One whole-macro modulator run
-takes 22.6 CPU minutes at typical, over the plan's 10 minutes, and the whole sign-off run
-took 370 CPU minutes, 62 minutes on 8 cores.
+The injected t at the four corners was read with `signoff sim signoff/modulator.toml
+tsize --samples 0` on this tree, since the run above judged its ten samples alone; the
+corner row is in the configuration now. The wake-up bench prints no figure at any
+corner because no starting state passes its density check after wake-up; a diagnostic
+read of the same runs gives 387 to 487 ns. In power-down at fast_hot the blocks draw
+the currents below, in uA, from the powercycle bench.
 
-## 3 Use
+| clock_gen | bias | ref_ladder | bootstrap switches | integrator 1 | comparator 1 | integrator 2 | comparator 2 | ibias pin |
+|---|---|---|---|---|---|---|---|---|
+| 0.464 | 0.069 | 0.004 | 0.062 | 1.045 | 0.172 | 0.850 | 0.171 | 0.004 |
+
+The drawn core's own configuration, signoff/core.toml, holds the settling row on the
+extracted core and reads the same 5.52 to 5.72 ns.
+
+## 3 Drawn core
+
+The core is drawn by layout/core.tcl in Magic from the kit's device generators, and
+`make layout` writes its cells under build/layout. The table below gives each cell's
+area and its checks, from the same run of signoff/core.toml.
+
+| Cell | Area (um2) | DRC | LVS |
+|---|---|---|---|
+| bootstrap_switch | 1003.4 | no errors | match |
+| cap_array1 | 9529.8 | no errors | match |
+| sc_switches1 | 5614.2 | no errors | match |
+| ota1 | 14762 | no errors | match |
+
+cap_array1 holds the Cs1 and Cf1 units of both sides in a common centroid inside a ring
+of dummies. The OTA1 pair, its cascode halves and its loads are each drawn as equal
+units in ABBA order, and the rppd load is four equal segments side by side. The layout
+is shown in doc/core_layout.png.
+
+![Drawn core](doc/core_layout.png)
+
+## 4 CPU time
+
+The whole sign-off run (`make check`) took 55 minutes on 8 cores, about 400 CPU
+minutes, against the 200 CPU minutes that CI can spend on a machine of 2 cores; this
+stands in signoff/pending as cpu_budget. The table below gives the CPU minutes of each
+bench in that run, read from the run folders, with eight runs side by side.
+
+| Bench | Runs | CPU minutes a run | CPU minutes |
+|---|---|---|---|
+| modulator | 8 | 22.2 | 177.7 |
+| switch_thd | 14 | 5.0 | 70.3 |
+| powercycle | 4 | 16.8 | 67.2 |
+| calibration | 4 | 7.5 | 30.0 |
+| comparator | 4 | 4.6 | 18.3 |
+| integrator (signoff/modulator.toml) | 4 | 3.6 | 14.3 |
+| integrator (signoff/core.toml) | 4 | 3.4 | 13.5 |
+| loop1 | 14 | 0.3 | 4.3 |
+| tsize | 10 | 0.3 | 2.6 |
+| loop2 | 4 | 0.3 | 1.0 |
+| DRC, LVS and extraction of the core | 1 | 0.9 | 0.9 |
+| planted faults | 2 | | 0.6 |
+
+One modulator run at typ with the same settings took 17 CPU minutes with three other
+runs beside it, so the figures above, taken with eight side by side, run high.
+
+## 5 Use
 
 The commands below run from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make modulator` | netlists the leaf cells and runs the whole modulator at the typical corner |
 | `make check` | builds everything from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make modulator` | netlists the leaf cells and runs the whole modulator at the typical corner |
+| `make layout` | draws the core in Magic and writes build/layout |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.rst, outside CI |
 
-The project needs these tools on the machine: xschem, ngspice, Verilator, Icarus Verilog,
-Tcl with tcllib, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off
-command. Only a last line of SIGNOFF PASS from `signoff` means signed off. A last line of
-SIGNOFF OPEN means that everything that fails stands in signoff/pending.
+The project needs these tools on the machine: xschem, ngspice, Magic, KLayout,
+Verilator, Icarus Verilog, Tcl with tcllib, GNU make, the IHP SG13G2 kit under
+$PDK_ROOT, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from
+`signoff` means signed off. A last line of SIGNOFF OPEN means that everything that
+fails stands in signoff/pending.
