@@ -216,15 +216,17 @@ extracted, and rows still open stand in signoff/pending.
      - high
      - The summing nodes floated at their running level and kept each OTA pair on into
        its off tail. A pd-gated NMOS now ties each summing node to vcmi, and the macro
-       draws 1.78 uA at fast_hot. The bench prints each block's current.
+       drew 1.78 uA at fast_hot; with both OTA tails made twice as wide for settling it
+       draws 2.84 uA (open). The bench prints each block's current.
      - powercycle bench, row powerdown_current
    * - DR16
      - A whole-macro period cost 2.1 CPU seconds, so the modulator and agreement runs
        alone would pass the 200 CPU minutes that CI can spend on 2 cores.
      - high
-     - Relaxed tolerances with KLU, one thread a run, saved nodes only and a density
-       window that opens once the loop has settled. A modulator run at typ still takes
-       about 8.5 CPU minutes against 6 (open, listed as cpu_budget).
+     - One thread a run, KLU, saved nodes only and a density window that opens once the
+       loop has settled. Relaxed tolerances that halved a run stopped at a clock edge,
+       so the whole-macro decks run at reltol 1e-3, and a modulator run takes about 17
+       CPU minutes (open, listed as cpu_budget).
      - README, CPU minutes of each bench
    * - DR17
      - The OTA1 and OTA2 windows stack in the SNDR budget.
@@ -248,8 +250,9 @@ extracted, and rows still open stand in signoff/pending.
    * - FC2
      - The first integrator settled in 5.87 ns at slow_cold against 5 ns.
      - high
-     - The running summing-node common mode sits under vcmi and starves OTA1's tail
-       (open, see the design notes).
+     - A vcmi replica eight times as strong keeps the summing nodes on vcmi and OTA1's
+       tail saturated, and the schematic settles in 3.94 to 5.74 ns; with the core
+       extracted it takes 5.52 to 5.72 ns (open, see the design notes).
      - integrator bench, row settling, and the extracted core in signoff/core.toml
    * - FC3
      - A 1 mV comparator decision took 1.37 ns at slow_cold against 1 ns.

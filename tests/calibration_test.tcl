@@ -8,26 +8,6 @@ set cases [file join $root tests cases]
 source [file join $root tests check.tcl]
 
 # -----------------------------------------------------------------------------
-# Helpers
-# -----------------------------------------------------------------------------
-proc fails {script pattern} {
-    expr {[catch {uplevel 1 $script} message] && [string match $pattern $message]}
-}
-
-proc scratch {} {
-    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        calibration_test_[pid]_[incr ::scratch_count]]
-    file mkdir $folder
-    return $folder
-}
-
-proc write {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
-
-# -----------------------------------------------------------------------------
 # Synthetic run
 # -----------------------------------------------------------------------------
 

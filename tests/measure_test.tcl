@@ -9,26 +9,6 @@ source [file join $root scripts settle_post.tcl]
 set cases [file join $root tests cases]
 source [file join $root tests check.tcl]
 
-# -----------------------------------------------------------------------------
-# Helpers
-# -----------------------------------------------------------------------------
-proc fails {script pattern} {
-    expr {[catch {uplevel 1 $script} message] && [string match $pattern $message]}
-}
-
-proc scratch {} {
-    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        measure_test_[pid]_[incr ::scratch_count]]
-    file mkdir $folder
-    return $folder
-}
-
-proc write {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
-
 # Table text in the form of ngspice's wrdata, one row a time step
 proc table_text {names rows} {
     set text "[join $names { }]\n"

@@ -7,26 +7,6 @@ source [file join $root scripts powercycle_post.tcl]
 set cases [file join $root tests cases]
 source [file join $root tests check.tcl]
 
-# -----------------------------------------------------------------------------
-# Helpers
-# -----------------------------------------------------------------------------
-proc fails {script pattern} {
-    expr {[catch {uplevel 1 $script} message] && [string match $pattern $message]}
-}
-
-proc scratch {} {
-    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        powercycle_test_[pid]_[incr ::scratch_count]]
-    file mkdir $folder
-    return $folder
-}
-
-proc write {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
-
 set parameters {period 12.5e-9 cm_first 11e-9 y1_first 6.5e-9 release1 50e-9 assert2 550e-9
     release2 1550e-9 assert3 1953e-9 release3 1958e-9 stop 2300e-9 plates_stop 450e-9
     tolerance 0.01 settle_band 0.001 input_fs 0.5 vdd 1.2}
