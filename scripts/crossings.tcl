@@ -115,9 +115,10 @@ set title "golden-mash crossings of the ranges"
 set rule [string repeat = [string length $title]]
 append text "$rule\n$title\n$rule\n\n"
 append text "1 Runs\n======\n\n"
-append text "Each block's shortest bench was run once on the schematic at the crossings\n"
-append text "below, which the specification's ranges allow. The crossings are listed with\n"
-append text "their process, supply, temperature and passive corners.\n\n"
+append text "The benches of section 2 were run once at the crossings below, which the\n"
+append text "specification's ranges allow, with the drawn core extracted and every other\n"
+append text "cell as its schematic. The crossings are listed with their process, supply,\n"
+append text "temperature and passive corners.\n\n"
 foreach {name settings} $crossings {
     append text "- $name: [join [lmap {key value} $settings {string cat $key " " $value}] {, }]\n"
 }
