@@ -373,3 +373,23 @@ without its EXTBlock layer, which LVS reads as a short, so the script adds it as
 hint and writes its values into the saved .mag itself. With the array's tracks in
 alphabetical order sp ran beside sn and v1n with 31 fF and 28 fF of coupling; ordered
 ap, bp, v1p, sp, vssa, sn, v1n, bn, an and at a 0.8 um pitch, sp carries 71 fF in all.
+
+1.39 t no longer steps v1 in calibration
+----------------------------------------
+
+On the first calibration runs t stepped v1 by 145 mV at typ, near the r1 FS / 2 that a
+t above the idle swing gives. In the full run of the final circuit (wake reset, new
+OTAs and the stronger vcmi replica) the step reads -1.4 to 15.4 mV at the four corners:
+y1 alternates 0 and 1 whatever t is, while v1 swings between about +0.19 V and -0.07
+V. The tsize bench reads 167 to 170 mV on the same comparator cell, so the comparator
+itself injects t. The cause is not found, and the row t_step stays open.
+
+1.40 Power-down current after the wider tails
+---------------------------------------------
+
+The power-down ties of the summing nodes brought the macro to 1.78 uA at fast_hot. The
+OTA tails were then made twice as wide for settling, and the comparator's front end
+four times as wide for its decision time, and the macro draws 2.84 uA there: 1.05 uA in
+integrator 1, 0.85 uA in integrator 2 and 0.17 uA in each comparator. In power-down
+the OTA outputs are pulled to vdda, so the whole supply stands across the off pair and
+tail. The row powerdown_current stays open.

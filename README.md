@@ -84,7 +84,9 @@ the currents below, in uA, from the powercycle bench.
 | 0.464 | 0.069 | 0.004 | 0.062 | 1.045 | 0.172 | 0.850 | 0.171 | 0.004 |
 
 The drawn core's own configuration, signoff/core.toml, holds the settling row on the
-extracted core and reads the same 5.52 to 5.72 ns.
+extracted core and reads the same 5.52 to 5.72 ns. The loop and t benches were also
+run at the crossings of the ranges (doc/crossings.rst), where OTA1's gain reads 21.5
+dB at ff, 1.08 V and 85 C.
 
 ## 3 Drawn core
 
