@@ -379,10 +379,15 @@ ap, bp, v1p, sp, vssa, sn, v1n, bn, an and at a 0.8 um pitch, sp carries 71 fF i
 
 On the first calibration runs t stepped v1 by 145 mV at typ, near the r1 FS / 2 that a
 t above the idle swing gives. In the full run of the final circuit (wake reset, new
-OTAs and the stronger vcmi replica) the step reads -1.4 to 15.4 mV at the four corners:
-y1 alternates 0 and 1 whatever t is, while v1 swings between about +0.19 V and -0.07
-V. The tsize bench reads 167 to 170 mV on the same comparator cell, so the comparator
-itself injects t. The cause is not found, and the row t_step stays open.
+OTAs and the stronger vcmi replica) the step reads -1.4 to 15.4 mV at the four corners,
+and y1 follows the sign of v1 whatever t is. A diagnostic run at typ shows the
+auxiliary gates following t by 0.15 V at every decision, yet a v1 of -0.06 V with t
+high still gives y1 low, so t now counts for less than 60 mV at the comparator input
+against 167 mV in the tsize bench. The tsize bench holds both pairs at a common mode of
+0.6 V, while in the macro v1 sits about 70 mV above vcm (note 1.36) and the auxiliary
+gates at vcm, so the main pair takes most of the tail current. The likely fix is to
+bring OTA1's output common mode back to vcm; it has not been run, and the row t_step
+stays open.
 
 1.40 Power-down current after the wider tails
 ---------------------------------------------
