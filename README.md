@@ -110,23 +110,24 @@ is shown in doc/core_layout.png.
 
 ## 4 CPU time
 
-The whole sign-off run (`make check`) took 55 minutes on 8 cores, about 400 CPU
-minutes, against the 200 CPU minutes that CI can spend on a machine of 2 cores; this
+The whole sign-off run of `bash .ci/run` on a clean clone of commit 0a619b1 took 55
+minutes on 8 cores, about 390 CPU minutes, against the 200 CPU minutes that CI can spend on a machine of 2 cores; this
 stands in signoff/pending as cpu_budget. The table below gives the CPU minutes of each
-bench in that run, read from the run folders, with eight runs side by side.
+bench in that clean-clone run, read from its run folders, with eight runs side by
+side.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| modulator | 8 | 22.2 | 177.7 |
-| switch_thd | 14 | 5.0 | 70.3 |
-| powercycle | 4 | 16.8 | 67.2 |
-| calibration | 4 | 7.5 | 30.0 |
-| comparator | 4 | 4.6 | 18.3 |
-| integrator (signoff/modulator.toml) | 4 | 3.6 | 14.3 |
-| integrator (signoff/core.toml) | 4 | 3.4 | 13.5 |
-| loop1 | 14 | 0.3 | 4.3 |
-| tsize | 10 | 0.3 | 2.6 |
-| loop2 | 4 | 0.3 | 1.0 |
+| modulator | 8 | 22.0 | 175.6 |
+| switch_thd | 14 | 4.9 | 67.9 |
+| powercycle | 4 | 16.5 | 66.1 |
+| calibration | 4 | 7.1 | 28.3 |
+| comparator | 4 | 4.5 | 18.1 |
+| integrator (signoff/modulator.toml) | 4 | 3.6 | 14.2 |
+| integrator (signoff/core.toml) | 4 | 2.9 | 11.5 |
+| loop1 | 14 | 0.3 | 4.6 |
+| tsize | 14 | 0.25 | 3.5 |
+| loop2 | 4 | 0.3 | 1.1 |
 | DRC, LVS and extraction of the core | 1 | 0.9 | 0.9 |
 | planted faults | 2 | | 0.6 |
 
