@@ -94,7 +94,7 @@ T {load replica at load density, reference for the common-mode feedback} 60 640 
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MREFSINK l=0.5u w=19u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l51 lab=vbp}
 C {lab_pin.sym} 480 600 0 0 {name=l52 lab=ib}
-C {lab_pin.sym} 520 630 0 1 {name=l53 lab=vssa}
+C {lab_pin.sym} 520 630 0 1 {name=l53 lab=refsink}
 C {lab_pin.sym} 520 600 0 1 {name=l54 lab=vssa}
 T {sinks the replica current, trimmed for its higher drain voltage} 560 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MSPLITN l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -314,3 +314,9 @@ T {wake reset} 1060 2440 0 0 0.2 0.2 {}
 T {============================================================} -400 -80 0 0 0.3 0.3 {}
 T {ota2.sch    second integrator OTA} -400 -110 0 0 0.3 0.3 {}
 T {============================================================} -400 -140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=MREFON l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2370 0 1 {name=lrefon_d lab=refsink}
+C {lab_pin.sym} 1480 2400 0 0 {name=lrefon_g lab=pdb}
+C {lab_pin.sym} 1520 2430 0 1 {name=lrefon_s lab=vssa}
+C {lab_pin.sym} 1520 2400 0 1 {name=lrefon_b lab=vssa}
+T {opens the replica sink in power-down, where its full drain voltage leaked 0.6 uA at fast_hot; 4 um drops about 2 mV} 1560 2440 0 0 0.2 0.2 {}

@@ -661,7 +661,8 @@ set devices {
     {MLOAD1     sg13_lv_pmos 64    0.5   8 outn     vgate    vdda   vdda}
     {MLOAD2     sg13_lv_pmos 64    0.5   8 outp     vgate    vdda   vdda}
     {MREF       sg13_lv_pmos  5.12 0.5   1 vbp      vbp      vdda   vdda}
-    {MREFSINK   sg13_lv_nmos 18    0.5   1 vbp      ib       vssa   vssa}
+    {MREFSINK   sg13_lv_nmos 11.2  0.5   1 vbp      ib       refsink vssa}
+    {MREFON     sg13_lv_nmos  4    0.13  1 refsink  pdb      vssa   vssa}
     {MSPLITN    sg13_lv_nmos 10    0.13  1 vctrl    cmfbon   vgate  vssa}
     {MSPLITP    sg13_lv_pmos 20    0.13  1 vctrl    cmfbon_b vgate  vdda}
     {MONN       sg13_lv_nmos  0.5  0.13  1 cmfbon   pd       vssa   vssa}
@@ -718,7 +719,7 @@ for {set k 1} {$k <= $segments} {incr k} {
 # Rows: a device listed k times is drawn as k equal units in that order.
 # The pair, its cascode halves and the loads are each in ABBA order.
 set nmos_row {
-    MINV MBIASOFF MONN MONBN MBIAS MREFSINK MTAIL
+    MINV MBIASOFF MONN MONBN MBIAS MREFSINK MREFON MTAIL
     MPAIR1S MPAIR2S MPAIR2S MPAIR1S
     MPAIR1 MPAIR2 MPAIR2 MPAIR1 MPAIR1 MPAIR2 MPAIR2 MPAIR1
     MSPLITN MS1AN MS1BN MS2AN MS2BN MS3AN MS3BN MS4AN MS4BN
