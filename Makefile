@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl layout check tests signoff modulator crossings clean FORCE
+.PHONY: all netlists rtl layout pex check tests signoff modulator crossings clean FORCE
 
-all: netlists rtl layout
+all: netlists rtl layout pex
 
 # -----------------------------------------------------------------------------
 # Leaf netlists, rebuilt from the schematics on every call
@@ -44,6 +44,21 @@ layout:
 	@! grep -i 'error' build/layout/magic.log
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s build/layout/$$cell.gds || { echo "Magic wrote no build/layout/$$cell.gds"; exit 1; }; \
+	done
+
+# -----------------------------------------------------------------------------
+# Extraction of the drawn core, with each transistor's fingers merged
+# -----------------------------------------------------------------------------
+pex: layout $(LAYOUT_CELLS:%=build/xschem/%.spice)
+	rm -rf build/pex
+	@mkdir -p build/pex
+	LAYOUT_DIR=build/layout PEX_DIR=build/pex PEX_CELLS="$(LAYOUT_CELLS)" \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/pex/magic.log 2>&1
+	@for cell in $(LAYOUT_CELLS); do \
+	  grep -qx "EXTRACTED $$cell" build/pex/magic.log || { echo "Magic did not extract $$cell; see build/pex/magic.log"; exit 1; }; \
+	done
+	@for cell in $(LAYOUT_CELLS); do \
+	  tclsh scripts/merge_fingers.tcl build/pex/$$cell.magic.spice build/xschem/$$cell.spice $$cell build/pex/$$cell.spice || exit 1; \
 	done
 
 # -----------------------------------------------------------------------------
