@@ -52,12 +52,10 @@ layout:
 pex: layout $(LAYOUT_CELLS:%=build/xschem/%.spice)
 	rm -rf build/pex
 	@mkdir -p build/pex
-	LAYOUT_DIR=build/layout PEX_DIR=build/pex PEX_CELLS="$(LAYOUT_CELLS)" \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/pex/magic.log 2>&1
 	@for cell in $(LAYOUT_CELLS); do \
-	  grep -qx "EXTRACTED $$cell" build/pex/magic.log || { echo "Magic did not extract $$cell; see build/pex/magic.log"; exit 1; }; \
-	done
-	@for cell in $(LAYOUT_CELLS); do \
+	  LAYOUT_DIR=build/layout PEX_DIR=build/pex PEX_CELL=$$cell \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/pex/$$cell.log 2>&1; \
+	  grep -qx "EXTRACTED $$cell" build/pex/$$cell.log || { echo "Magic did not extract $$cell; see build/pex/$$cell.log"; exit 1; }; \
 	  tclsh scripts/merge_fingers.tcl build/pex/$$cell.magic.spice build/xschem/$$cell.spice $$cell build/pex/$$cell.spice || exit 1; \
 	done
 

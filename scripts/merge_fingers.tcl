@@ -402,39 +402,48 @@ proc merge_cell {extracted_path schematic_path cell output_path} {
         error "no drawn net of $cell matches the schematic's [join $missing {, }]"
     }
 
-    # Devices, named after the schematic's where they match
-    set lines {}
+    # Devices, named after the schematic's where they match, in a fixed order
     set device_names [dict get $matched devices]
-    set taken_names [string tolower [dict values $device_names]]
-    set count 0
+    set named {}
+    set unnamed {}
     for {set i 0} {$i < [llength $devices]} {incr i} {
         if {[dict exists $device_names $i]} {
-            set name [dict get $device_names $i]
+            lappend named [device_line [dict get $device_names $i] [lindex $devices $i] $nets]
         } else {
-            while {[string tolower [set name X[incr count]]] in $taken_names} {}
+            lappend unnamed [device_line "" [lindex $devices $i] $nets]
         }
-        lappend lines [device_line $name [lindex $devices $i] $nets]
+    }
+    set lines [lsort -dictionary -index 0 $named]
+    set taken_names [string tolower [lmap line $named {lindex $line 0}]]
+    set count 0
+    foreach line [lsort $unnamed] {
+        while {[string tolower [set name X[incr count]]] in $taken_names} {}
+        lappend lines "$name [string trimleft $line]"
     }
 
-    # Capacitors as Magic wrote them
-    set index 0
+    # Capacitors as Magic wrote them, in a fixed order, since Magic's varies
+    # from run to run
     set on_devices {}
     foreach device $devices {
         foreach node [dict get $device nodes] {
             dict set on_devices [dict get $nets $node] 1
         }
     }
+    set wires {}
     set loose {}
     foreach capacitor [dict get $extraction capacitors] {
         lassign $capacitor name a b value
-        set a [dict get $nets $a]
-        set b [dict get $nets $b]
-        lappend lines "Cw[incr index] $a $b $value"
-        foreach node [list $a $b] {
+        set pair [lsort [list [dict get $nets $a] [dict get $nets $b]]]
+        lappend wires [list {*}$pair $value]
+        foreach node $pair {
             if {![dict exists $on_devices $node] && $node ni [dict get $schematic ports]} {
                 dict set loose $node 1
             }
         }
+    }
+    set index 0
+    foreach wire [lsort -index 0 [lsort -index 1 [lsort -index 2 $wires]]] {
+        lappend lines "Cw[incr index] [join $wire { }]"
     }
 
     # A DC path for metal that touches no device, as ngspice needs one

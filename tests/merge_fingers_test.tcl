@@ -98,7 +98,7 @@ check other_model_apart [expr {[field $lines XM4 model] eq "sg13_hv_nmos" && [fi
 # Capacitors and nets
 # -----------------------------------------------------------------------------
 set capacitors [lsearch -all -inline -regexp $lines {^Cw}]
-check capacitors_pass [expr {[lmap line $capacitors {lrange $line 1 end}] eq {{out in 1.5f} {mid net_a_10_20 0.25f}}}] \
+check capacitors_pass [expr {[lmap line $capacitors {lrange $line 1 end}] eq {{in out 1.5f} {mid net_a_10_20 0.25f}}}] \
     [join $capacitors "; "]
 check mim_kept [expr {[lsearch -regexp $lines {^XC1 out mid cap_cmim l=4u w=4u$}] >= 0}] \
     [lsearch -inline -regexp $lines {cap_cmim}]
