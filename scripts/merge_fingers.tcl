@@ -190,8 +190,7 @@ proc merge_fingers {devices} {
             ad [parameter $device ad 0] as [parameter $device as 0] \
             pd [parameter $device pd 0] ps [parameter $device ps 0]]
         if {![dict exists $groups $key]} {
-            dict set groups $key [dict create device $device \
-                w 0 ng 0 ad 0 as 0 pd 0 ps 0 count [llength $merged]]
+            dict set groups $key [dict create device $device w 0 ng 0 ad 0 as 0 pd 0 ps 0]
             lappend merged $key
         }
         set group [dict get $groups $key]
@@ -232,18 +231,21 @@ proc merge_fingers {devices} {
 # -----------------------------------------------------------------------------
 # Naming nets after the schematic
 # -----------------------------------------------------------------------------
+# A transistor's W is the schematic's w times m. A resistor drawn as
+# segments in series matches no schematic resistor, and names no net.
 proc same_size {drawn wanted} {
     global mos_models size_tolerance
-    if {[dict get $drawn model] ne [dict get $wanted model]} {
+    set model [dict get $drawn model]
+    if {$model ne [dict get $wanted model]} {
         return 0
     }
-    if {[dict get $drawn model] ni $mos_models} {
-        return 1
-    }
-    set pairs [list \
-        [parameter $drawn w 0] [expr {[parameter $wanted w 0] * [parameter $wanted m 1]}] \
-        [parameter $drawn l 0] [parameter $wanted l 0]]
-    foreach {a b} $pairs {
+    set multiple [expr {$model in $mos_models ? [parameter $wanted m 1] : 1}]
+    foreach key {w l} {
+        if {![dict exists [dict get $drawn parameters] $key] || ![dict exists [dict get $wanted parameters] $key]} {
+            continue
+        }
+        set a [parameter $drawn $key 0]
+        set b [expr {[parameter $wanted $key 0] * ($key eq "w" ? $multiple : 1)}]
         if {abs($a - $b) > $size_tolerance * max(abs($a), abs($b))} {
             return 0
         }

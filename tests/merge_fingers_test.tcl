@@ -103,6 +103,8 @@ check capacitors_pass [expr {[lmap line $capacitors {lrange $line 1 end}] eq {{i
 check mim_kept [expr {[lsearch -regexp $lines {^XC1 out mid cap_cmim l=4u w=4u$}] >= 0}] \
     [lsearch -inline -regexp $lines {cap_cmim}]
 check inner_net_named [expr {[node $lines XM1 2] eq "mid"}] [device $lines XM1]
+check segments_name_no_net [expr {[lsearch -regexp $lines {^X\d+ mid net_a_500_0 vss rppd l=10u w=1u$}] >= 0
+    && [lsearch -regexp $lines {^X\d+ net_a_500_0 out vss rppd l=10u w=1u$}] >= 0}] [lsearch -all -inline -regexp $lines {rppd}]
 check floating_metal_tied [expr {[lsearch -exact $lines "Rfloat1 net_a_10_20 0 1e15"] >= 0}] \
     [lsearch -all -inline -regexp $lines {^R}]
 check ends [expr {[lindex $lines end] eq ".ends demo"}] [lindex $lines end]
