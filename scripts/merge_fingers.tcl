@@ -49,13 +49,12 @@ proc spice_number {word} {
     return [expr {$mantissa * [dict get $scales $suffix]}]
 }
 
-# One element: name, nodes, model and parameters of an X line, or a capacitor
+# Name, nodes, model and parameters of an X line
 proc parse_device {line} {
     set words [regexp -all -inline {\S+} $line]
     set name [lindex $words 0]
     set nodes {}
     set parameters {}
-    set model ""
     foreach word [lrange $words 1 end] {
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> key value]} {
             dict set parameters [string tolower $key] $value
@@ -180,6 +179,9 @@ proc merge_fingers {devices} {
         if {$model ni $mos_models} {
             lappend merged $device
             continue
+        }
+        if {[llength [dict get $device nodes]] != 4} {
+            error "[dict get $device name] is a transistor without four nodes"
         }
         lassign [dict get $device nodes] drain gate source bulk
         set length [format %.6g [parameter $device l 0]]

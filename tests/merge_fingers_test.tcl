@@ -116,6 +116,7 @@ check missing_extraction [fails {merge [file join $cases no_such.spice]} "*canno
 check missing_schematic [fails {merge [file join $cases merge_extracted.spice] [file join $cases no_such.spice]} \
     "*cannot read the schematic netlist*"]
 check garbled_capacitor [fails {merge [file join $cases merge_garbled.spice]} "*cannot read the capacitor*"]
+check transistor_without_bulk [fails {merge [file join $cases merge_three_nodes.spice]} "*X3 is a transistor without four nodes*"]
 check unended_subcircuit [fails {merge [file join $cases merge_unended.spice]} "*no complete subcircuit*"]
 check multiplier_refused [fails {merge [file join $cases merge_multiplied.spice]} "*carries m=2*"]
 check wrong_cell [fails {merge [file join $cases merge_extracted.spice] [file join $cases merge_extracted.spice]} \
