@@ -1,9 +1,9 @@
 # =============================================================================
 # merge_fingers_test.tcl    known-answer tests of the finger merge
 # =============================================================================
-set root   [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root scripts merge_fingers.tcl]
-set cases  [file join $root tests cases]
+set root      [file dirname [file dirname [file normalize [info script]]]]
+set script    [file join $root scripts merge_fingers.tcl]
+set cases     [file join $root tests cases]
 set schematic [file join $cases merge_schematic.spice]
 
 source [file join $root tests check.tcl]
