@@ -100,7 +100,7 @@ C {lab_pin.sym} 520 570 0 1 {name=l51 lab=vbp}
 C {lab_pin.sym} 480 600 0 0 {name=l52 lab=ib}
 C {lab_pin.sym} 520 630 0 1 {name=l53 lab=refsink}
 C {lab_pin.sym} 520 600 0 1 {name=l54 lab=vssa}
-T {sinks the replica current, trimmed for its higher drain voltage} 560 640 0 0 0.2 0.2 {}
+T {sinks the replica current; 11.2 um, not 18, since the running tail carries about 0.6 of its share, and the outputs then sit near vcm} 560 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MSPLITN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l55 lab=vctrl}
 C {lab_pin.sym} 980 600 0 0 {name=l56 lab=cmfbon}

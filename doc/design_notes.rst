@@ -398,3 +398,88 @@ four times as wide for its decision time, and the macro draws 2.84 uA there: 1.0
 integrator 1, 0.85 uA in integrator 2 and 0.17 uA in each comparator. In power-down
 the OTA outputs are pulled to vdda, so the whole supply stands across the off pair and
 tail. The row powerdown_current stays open.
+
+1.41 Replica sinks leaking in power-down
+----------------------------------------
+
+An operating point of the whole macro in power-down at fast_hot, with the device
+currents printed, showed each OTA's replica sink (MREFSINK) leaking 0.64 uA in OTA1
+and 0.70 uA in OTA2. Its gate sits at 0 V, but the pull-up on vbp puts the whole
+supply across it. A 4 um NMOS gated by pdb now sits under each sink, and the two off
+devices in series leak 3 nA. Integrator 1 fell from 0.965 to 0.327 uA and integrator 2
+from 0.860 to 0.165 uA in that operating point (schematic). The pair and tail of OTA1
+still leak 0.22 uA, fed by the output pull-ups.
+
+1.42 Output common mode far above vcm
+-------------------------------------
+
+The modulator run saves v1p and v1n, and their mean over the density window read
+0.826 V at typ and 0.80 V at slow_cold, while the ladder's vcm sat near 0.64 V. In the
+running integrator the summing nodes sit near vcmi, the tail has 0.13 to 0.18 V across
+it and carries less than its tenfold share of ib, so the loads need a gate about 0.2 V
+above the replica bias, and the switched-capacitor CMFB holds the outputs that far
+above vcm. The loop bench ties the summing nodes to vcmi and so did not show it. This
+also explains note 1.39: the auxiliary gates of the comparator sit at vcm, 0.2 V under
+the main pair, which took most of the tail current. Short modulator runs at typ (80
+periods, extracted core) with the replica sink at 18, 12 and 10 um put the outputs at
+0.82, 0.63 and 0.55 V, with vcm at 0.64, 0.61 and 0.59 V. The sink is now 11.2 um, and
+the calibration bench reads a t step of 174 mV at typ and 156 mV at fast_hot (trap),
+and 149 mV at slow_cold (gear). loop1 reads the same gain at the centre (23.19 dB at
+typ, 21.88 dB at slow_hot), while its gain at the swing extremes fell from 20.7 to 16.5
+dB at typ and from 10.2 to 9.4 dB at slow_hot, read at loop1's own operating point.
+A replica of the half circuit, a replica pair on vcmi over a replica tail at the
+tail's density, was also run: the calibration bench then put the outputs at 0.66 V at
+typ and 0.64 V at slow_hot, 40 to 60 mV above vcm, and read a t step of 120 and 44 mV,
+against 174 and 123 mV with the 11.2 um sink, where the outputs sat at 0.56 and 0.51 V.
+The step grows as the main pair of the comparator sits lower than its auxiliary pair,
+so the simple sink was kept.
+
+1.43 Time step too small at refp
+--------------------------------
+
+Whole-macro runs stopped now and then with a time step too small at refp: the
+calibration run at typ under gear at 101.2 ns, under trap at slow_hot at 176.9 ns,
+and the modulator run at typ under trap at 376.2 ns. A smaller gmin, a larger abstol
+or the Sparse solver in place of KLU stopped at the same instant, and so did ideal
+resistors in place of the two rppd hold resistors of sc_switches1 in the modulator
+case. The modulator case, saved whole, shows refp, the DAC plates and phi2d swinging
+from one time point to the next, the point-to-point ringing of undamped trap, up to
+the phi2d edge where the step collapsed. Trap damped with xmu 0.3 ran through it in
+34 CPU seconds for 36 periods, xmu 0.45 in 35 and gear at the default trtol in 56.
+The modulator and calibration decks now run trap with xmu 0.3. The power-cycle deck
+keeps gear, since undamped trap had not finished its run at typ after 30 minutes,
+where gear with KLU took 9.3 CPU minutes.
+
+1.44 Resistors lost when the layout is read with its hierarchy
+--------------------------------------------------------------
+
+The project extracts the drawn core itself (layout/extract.tcl) and merges each
+transistor's fingers into one device (scripts/merge_fingers.tcl), since ngspice
+evaluates every finger as a device of its own. Magic reading build/layout/ota1.gds
+cell by cell found no rppd, 138 devices instead of 142 and 255 capacitors instead of
+280, because the resistor body lies in its own cell and its EXTBlock layer in the top
+cell. The script now flattens every subcell while reading and stops if one is left.
+Its extraction then matches signoff's own flat one, 142 devices and 1026 fF in ota1.
+
+1.45 Outer fringe counted once for each finger
+----------------------------------------------
+
+The kit's model card divides the outer fringe capacitance by ng, so one device of ng
+fingers carries the gate fringe of one finger, while ng one-finger devices carry it ng
+times. Four separate 5 um fingers showed 9.16 fF from gate to drain at 100 MHz, against
+6.17 fF for one device with ng = 4, with DC currents equal. Magic's netlist, one device
+a finger, therefore loaded OTA1's tail with 100 fF and its outputs with 12.6 fF each
+more than the schematic form does. The merged netlist uses the schematic's form. The
+integrator's settle_ns moved by -0.027 ns at typ, +0.001 ns at slow_cold and -0.072 ns
+at fast_hot, and the step it reads rose by 1 to 2%.
+
+1.46 t step short at slow_hot
+-----------------------------
+
+With the outputs of OTA1 near vcm (note 1.42) the calibration bench reads a t step of
+174 mV at typ, 156 mV at fast_hot and 149 mV at slow_cold, but 123 mV at slow_hot
+against 135 mV. Two more attempts did not raise it. The replica of the half circuit
+(note 1.42) read 44 mV there. A ladder of 9, 5, 5 and 9 units in place of 10, 4, 4 and
+10, which raised t from 168 to 209 mV in the tsize bench, read 122 mV at slow_hot and
+159 mV at typ, so t's size is not what limits the step. The ladder was kept as it was,
+and the row t_step stays open with 123 mV at slow_hot.
