@@ -2,6 +2,8 @@
 # crossings.tcl    block benches at the crossings of the ranges
 # =============================================================================
 
+source [file join [file dirname [info script]] text.tcl]
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
@@ -24,12 +26,6 @@ if {$argc > 0} {
 
 # The locked limits carry the specification's corners, and included files
 # cannot be overridden, so the crossings run from a copy with its own corners.
-proc read_text {path} {
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
 
 # Drop the corners, and the rows that name corners of their own
 proc without_corners {text} {

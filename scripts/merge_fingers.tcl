@@ -12,15 +12,7 @@ set size_tolerance 0.01
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
-proc read_text {path what} {
-    if {![file readable $path]} {
-        error "cannot read the $what $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
+source [file join [file dirname [info script]] text.tcl]
 
 # SPICE lines with their continuations joined
 proc logical_lines {text} {
