@@ -92,9 +92,10 @@ xly2 y2 0 cparasitic c=10f
 * Analysis and figures
 * -----------------------------------------------------------------------------
 .save v(t) v(y1) v(vinp) v(vinn) v(xmac.v1p) v(xmac.v1n)
-* The modulator deck's tolerances and method, for steps of 0.3 V and an input
-* leak read against a 0.6 V full scale.
-.option reltol=1e-3 trtol=20 method=trap xmu=0.3 klu
+* The modulator deck's reltol and method, for steps of 0.3 V and an input leak
+* read against a 0.6 V full scale. trtol stays at its default, since at 20 this
+* run stopped at typ with a time step too small at refp (design note 1.43).
+.option reltol=1e-3 klu
 .tran 0.25n {tstop} 0 1n uic
 
 .control

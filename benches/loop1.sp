@@ -87,6 +87,7 @@ rtie      tie       xota.vctrl 10meg
 * Analysis
 * -----------------------------------------------------------------------------
 .nodeset v(outp)=0.6 v(outn)=0.6 v(v1p)=0.6 v(v1n)=0.6 v(xota.vctrl)=0.6 v(xota.vgate)=0.6
++ v(xota.vbp)=0.6
 .control
 save v(v1p) v(v1n) v(outp) v(outn) v(sp) v(sn) v(xota.vgate) v(xota.vctrl)
 + i(vprobep) i(vproben) i(vprobecm)

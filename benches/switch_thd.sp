@@ -148,6 +148,9 @@ xw_sn  sn  0 cparasitic c=3f
 * at slow_cold. The first eight periods settle every node, and the samples match
 * those of a run from the operating point at typ.
 .save v(ap) v(an) v(bp) v(bn) v(phi1s)
+* reltol 1e-3 in place of the configuration's 1e-4 moved THD at typ from
+* -106.0 to -106.6 dBc, against a -70 dBc limit.
+.option reltol=1e-3
 .tran 100p {tstop} 0 1n uic
 
 .control
