@@ -339,7 +339,7 @@ once the replica was stronger.
 The OTA loads need a gate voltage about 70 mV above the replica bias vbp, because the
 tail, with 0.13 to 0.18 V across it, carries less than its tenfold share of ib while
 the load replica assumes the full ratio. The CMFB therefore holds the outputs about 70
-mV above vcm. A size change of MREF or MREFSINK is the next step and has not been run.
+mV above vcm. Note 1.42 resizes MREFSINK.
 
 1.37 Settling at the slow corners
 ---------------------------------
@@ -386,8 +386,7 @@ high still gives y1 low, so t now counts for less than 60 mV at the comparator i
 against 167 mV in the tsize bench. The tsize bench holds both pairs at a common mode of
 0.6 V, while in the macro v1 sits about 70 mV above vcm (note 1.36) and the auxiliary
 gates at vcm, so the main pair takes most of the tail current. The likely fix is to
-bring OTA1's output common mode back to vcm; it has not been run, and the row t_step
-stays open.
+bring OTA1's output common mode back to vcm, which note 1.42 does.
 
 1.40 Power-down current after the wider tails
 ---------------------------------------------
@@ -397,7 +396,7 @@ OTA tails were then made twice as wide for settling, and the comparator's front 
 four times as wide for its decision time, and the macro draws 2.84 uA there: 1.05 uA in
 integrator 1, 0.85 uA in integrator 2 and 0.17 uA in each comparator. In power-down
 the OTA outputs are pulled to vdda, so the whole supply stands across the off pair and
-tail. The row powerdown_current stays open.
+tail. Note 1.41 finds the larger leak in the replica sinks.
 
 1.41 Replica sinks leaking in power-down
 ----------------------------------------
@@ -408,7 +407,8 @@ and 0.70 uA in OTA2. Its gate sits at 0 V, but the pull-up on vbp puts the whole
 supply across it. A 4 um NMOS gated by pdb now sits under each sink, and the two off
 devices in series leak 3 nA. Integrator 1 fell from 0.965 to 0.327 uA and integrator 2
 from 0.860 to 0.165 uA in that operating point (schematic). The pair and tail of OTA1
-still leak 0.22 uA, fed by the output pull-ups.
+still leak 0.22 uA, fed by the output pull-ups. The full run reads 1.51 uA at fast_hot
+for the whole macro against 2 uA.
 
 1.42 Output common mode far above vcm
 -------------------------------------
@@ -423,32 +423,34 @@ also explains note 1.39: the auxiliary gates of the comparator sit at vcm, 0.2 V
 the main pair, which took most of the tail current. Short modulator runs at typ (80
 periods, extracted core) with the replica sink at 18, 12 and 10 um put the outputs at
 0.82, 0.63 and 0.55 V, with vcm at 0.64, 0.61 and 0.59 V. The sink is now 11.2 um, and
-the calibration bench reads a t step of 174 mV at typ and 156 mV at fast_hot (trap),
-and 149 mV at slow_cold (gear). loop1 reads the same gain at the centre (23.19 dB at
+the full run reads a t step of 149, 162, 154 and 152 mV at typ, slow_hot, slow_cold and
+fast_hot. loop1 reads the same gain at the centre (23.19 dB at
 typ, 21.88 dB at slow_hot), while its gain at the swing extremes fell from 20.7 to 16.5
 dB at typ and from 10.2 to 9.4 dB at slow_hot, read at loop1's own operating point.
 A replica of the half circuit, a replica pair on vcmi over a replica tail at the
-tail's density, was also run: the calibration bench then put the outputs at 0.66 V at
-typ and 0.64 V at slow_hot, 40 to 60 mV above vcm, and read a t step of 120 and 44 mV,
-against 174 and 123 mV with the 11.2 um sink, where the outputs sat at 0.56 and 0.51 V.
-The step grows as the main pair of the comparator sits lower than its auxiliary pair,
-so the simple sink was kept.
+tail's density, was also run under trap: the calibration bench then put the outputs at
+0.66 V at typ and 0.64 V at slow_hot, 40 to 60 mV above vcm, and read a t step of 120
+and 44 mV, against 174 and 123 mV with the 11.2 um sink under trap, so the simple sink
+was kept. A ladder of 9, 5, 5 and 9 units in place of 10, 4, 4 and 10, which raised t
+from 168 to 209 mV, read 159 and 122 mV under trap, and was not kept either. The step
+of 123 mV at slow_hot was trap's: gear reads 162 mV there (note 1.43).
 
 1.43 Time step too small at refp
 --------------------------------
 
 Whole-macro runs stopped now and then with a time step too small at refp: the
-calibration run at typ under gear at 101.2 ns, under trap at slow_hot at 176.9 ns,
-and the modulator run at typ under trap at 376.2 ns. A smaller gmin, a larger abstol
-or the Sparse solver in place of KLU stopped at the same instant, and so did ideal
-resistors in place of the two rppd hold resistors of sc_switches1 in the modulator
-case. The modulator case, saved whole, shows refp, the DAC plates and phi2d swinging
+calibration run at typ under gear with trtol 20 at 101.2 ns, under trap at slow_hot at
+176.9 ns, and the modulator run at typ under trap at 376.2 ns. A smaller gmin, a
+larger abstol or the Sparse solver in place of KLU stopped at the same instant, and so
+did ideal resistors in place of the two rppd hold resistors of sc_switches1 in the
+modulator case. That case, saved whole, shows refp, the DAC plates and phi2d swinging
 from one time point to the next, the point-to-point ringing of undamped trap, up to
-the phi2d edge where the step collapsed. Trap damped with xmu 0.3 ran through it in
-34 CPU seconds for 36 periods, xmu 0.45 in 35 and gear at the default trtol in 56.
-The modulator and calibration decks now run trap with xmu 0.3. The power-cycle deck
-keeps gear, since undamped trap had not finished its run at typ after 30 minutes,
-where gear with KLU took 9.3 CPU minutes.
+the phi2d edge where the step collapsed. Trap damped with xmu 0.3 ran through it, but
+in the full run it stopped in five of twelve whole-macro runs, and it read a density
+error of 0.047 FS at typ where gear reads 0.023 FS. Gear at its default trtol ran
+through all six of those stops. The modulator deck now runs gear with trtol 20, as in
+the earlier full runs that finished every corner, and the calibration and power-cycle
+decks gear at the default trtol. The cause in the circuit is not isolated.
 
 1.44 Resistors lost when the layout is read with its hierarchy
 --------------------------------------------------------------
@@ -473,13 +475,31 @@ more than the schematic form does. The merged netlist uses the schematic's form.
 integrator's settle_ns moved by -0.027 ns at typ, +0.001 ns at slow_cold and -0.072 ns
 at fast_hot, and the step it reads rose by 1 to 2%.
 
-1.46 t step short at slow_hot
------------------------------
+1.46 Wake-up after the common-mode fix
+--------------------------------------
 
-With the outputs of OTA1 near vcm (note 1.42) the calibration bench reads a t step of
-174 mV at typ, 156 mV at fast_hot and 149 mV at slow_cold, but 123 mV at slow_hot
-against 135 mV. Two more attempts did not raise it. The replica of the half circuit
-(note 1.42) read 44 mV there. A ladder of 9, 5, 5 and 9 units in place of 10, 4, 4 and
-10, which raised t from 168 to 209 mV in the tsize bench, read 122 mV at slow_hot and
-159 mV at typ, so t's size is not what limits the step. The ladder was kept as it was,
-and the row t_step stays open with 123 mV at slow_hot.
+With OTA1's outputs near vcm (note 1.42) the powercycle bench reads a wake-up of 212
+ns at typ from every starting state, against 387 to 487 ns before. The bias core
+settles in 99.5 ns and vcm in 374.5 ns, so vcm is now the long pole. During the wake
+reset the hold keeps vcm about 45 mV above its running level (0.641 against 0.597 V at
+typ), and once the hold opens vcm relaxes over about 150 ns with the output common
+mode following it. A hold of 280 ohm in place of 560 ohm moved vcm by 3 mV in the hold
+and left the wake-up at 212 ns, so it was not kept. At slow_hot, slow_cold and
+fast_hot the bench prints no figure. Its density gate reads 11 to 23 decisions after
+wake-up, where one decision is 0.0625 FS against the 0.05 FS allowed, and from plates
+at vdda at slow_cold the common mode has not settled by the end of its segment. A
+longer segment after each release would let the gate resolve 0.05 FS; it has not been
+built, and the row wakeup stays open.
+
+1.47 CPU time of the whole sign-off run
+---------------------------------------
+
+The whole sign-off run took about 390 CPU minutes before this round. The project's
+extraction with merged fingers (note 1.44) cut the time of each Newton iteration of a
+whole-macro run by about 30%, and the comparator bench runs trap, where the decision
+time moved by 4 ps. Trap for the whole-macro decks halved their time points, but it
+stopped in five of twelve runs and moved the density error (note 1.43), so they run
+gear. A modulator run then takes 14.7 CPU minutes with eight runs side by side, and
+the whole run about 250 CPU minutes, 35 minutes on 8 cores, against the 200 CPU
+minutes that CI can spend on 2 cores. The modulator's eight runs take 118 of them. The
+row cpu_budget stays open.

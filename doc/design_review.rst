@@ -198,8 +198,9 @@ extracted, and rows still open stand in signoff/pending.
      - high
      - A wake counter in clock_gen holds the phases in their sampling state for eight
        clock periods after pd falls, while the OTA outputs sit on vcm, the sense nodes
-       on the load replica's bias and the summing nodes on vcmi. Wake-up still takes
-       387 to 487 ns (open, see the design notes).
+       on the load replica's bias and the summing nodes on vcmi. With OTA1's outputs
+       brought to vcm the wake-up reads 212 ns at typ; at the other corners the bench
+       prints no figure (open, see the design notes).
      - powercycle bench, row wakeup
    * - DR14
      - With the wake reset pinning the output common mode, a macro whose bias never
@@ -217,7 +218,9 @@ extracted, and rows still open stand in signoff/pending.
      - The summing nodes floated at their running level and kept each OTA pair on into
        its off tail. A pd-gated NMOS now ties each summing node to vcmi, and the macro
        drew 1.78 uA at fast_hot; with both OTA tails made twice as wide for settling it
-       draws 2.84 uA (open). The bench prints each block's current.
+       drew 2.84 uA. The replica sink of each OTA then leaked 0.6 to 0.7 uA with the
+       whole supply across it, and a pd-gated NMOS under each sink brings the macro to
+       1.51 uA. The bench prints each block's current.
      - powercycle bench, row powerdown_current
    * - DR16
      - A whole-macro period cost 2.1 CPU seconds, so the modulator and agreement runs
@@ -225,8 +228,9 @@ extracted, and rows still open stand in signoff/pending.
      - high
      - One thread a run, KLU, saved nodes only and a density window that opens once the
        loop has settled. Relaxed tolerances that halved a run stopped at a clock edge,
-       so the whole-macro decks run at reltol 1e-3, and a modulator run takes about 17
-       CPU minutes (open, listed as cpu_budget).
+       so the whole-macro decks run gear at reltol 1e-3. The project's own extraction
+       with merged fingers (FC6) brings the whole run from about 390 to about 250 CPU
+       minutes (open, listed as cpu_budget).
      - README, CPU minutes of each bench
    * - DR17
      - The OTA1 and OTA2 windows stack in the SNDR budget.
@@ -244,15 +248,17 @@ extracted, and rows still open stand in signoff/pending.
    * - FC1
      - OTA1's gain spanned 20.4 to 23.7 dB over the corners against 22.5 to 23.5 dB.
      - high
-     - A wider tail and a lower vcmi bring the span to 21.7 to 23.4 dB, and ten samples
-       at typ hold 23.05 to 23.25 dB. slow_hot is still low (open).
+     - A wider tail and a lower vcmi brought the span to 21.7 to 23.4 dB. With the
+       replica sink resized for the output common mode (FC5) it reads 21.8 to 23.5 dB,
+       low at slow_hot and fast_hot and high at slow_cold, while ten samples at typ hold
+       23.09 to 23.27 dB (open).
      - loop1 bench, row ota1_gain with ten samples
    * - FC2
      - The first integrator settled in 5.87 ns at slow_cold against 5 ns.
      - high
      - A vcmi replica eight times as strong keeps the summing nodes on vcmi and OTA1's
        tail saturated, and the schematic settles in 3.94 to 5.74 ns; with the core
-       extracted it takes 5.52 to 5.72 ns (open, see the design notes).
+       extracted it takes 5.34 to 5.70 ns (open, see the design notes).
      - integrator bench, row settling, and the extracted core in signoff/core.toml
    * - FC3
      - A 1 mV comparator decision took 1.37 ns at slow_cold against 1 ns.
@@ -265,6 +271,25 @@ extracted, and rows still open stand in signoff/pending.
      - The powercycle run stopped at slow_cold with a time step too small at refp.
      - medium
      - With the wake reset the run finishes at every corner. The same stop was seen
-       again in other whole-macro runs under particular time steps, and its cause is
-       not found.
+       again in other whole-macro runs, under trap in five of twelve runs and under
+       gear in one. The decks now run gear, at the default trtol in the calibration
+       and power-cycle decks, where it ran through every stop seen, and at trtol 20 in
+       the modulator deck, to keep its time. The cause in the circuit is not found.
      - powercycle, modulator and calibration benches
+   * - FC5
+     - In calibration t stepped v1 by -1.4 to 15.4 mV against at least 135 mV.
+     - high
+     - OTA1's outputs sat about 0.2 V above vcm, since the running tail carries about
+       0.6 of its share while the load replica assumed all of it, and the comparator's
+       main pair then took most of the tail current from the auxiliary pair. A replica
+       sink of 11.2 um in place of 18 um brings the outputs near vcm, and the step
+       reads 149 to 162 mV at every corner.
+     - calibration bench, row t_step
+   * - FC6
+     - Magic's netlist of the drawn core holds one device a finger, 701 MOS devices in
+       the whole macro, which set most of a run's time.
+     - medium
+     - The project extracts the core itself and merges each transistor's fingers into
+       one device of the schematic's form, and signoff simulates that netlist: 472 MOS
+       devices, with LVS and the extracted capacitance unchanged.
+     - signoff/core.toml checks lvs and pex on the project's netlists

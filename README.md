@@ -51,42 +51,40 @@ Every row at every corner is given in the table below, from that run.
 |---|---|---|---|---|---|---|
 | density error at +0.5 FS, 256 cycles | at most 0.05 FS | 0.023 | 0.023 | 0.023 | 0.016 | met |
 | density error, 4 mismatch samples | at most 0.05 FS | 0.016 to 0.023 | | | | met |
-| analog supply power | at most 4 mW at typ | 1.21 mW | | | | met |
-| start-up CM error 1 us after the ramp | at most 10 mV | 0.13 | 1.20 | 1.45 | 1.15 | met |
-| sampled-value THD, 1.096 MHz, -1 dBFS | at most -70 dBc | -106.0 | -108.5 | -105.7 | -111.5 | met |
-| THD, 10 mismatch samples | at most -70 dBc | -107.9 to -104.6 | | | | met |
-| first integrator settling to 0.2%, core extracted | at most 5 ns | 5.72 | 5.66 | 5.70 | 5.52 | open |
-| largest step of the settling record | at least 0.4 V | 0.477 | 0.426 | 0.466 | 0.484 | met |
-| OTA1 differential / CM phase margin | at least 55 deg | 112.1 / 145.9 | 98.0 / 154.9 | 95.8 / 145.5 | 106.0 / 152.4 | met |
-| OTA2 differential / CM phase margin | at least 55 deg | 93.4 / 112.8 | 86.7 / 113.1 | 83.8 / 122.3 | 89.0 / 106.7 | met |
-| OTA1 DC gain | 22.5 to 23.5 dB | 23.21 | 21.72 | 23.45 | 22.58 | open |
-| OTA1 DC gain, 10 mismatch samples | 22.5 to 23.5 dB | 23.10 to 23.33 | | | | met |
-| OTA1 DC gain at +/-0.285 V swing (printed only) | | 20.7 | 10.2 | 18.9 | 11.0 | |
-| OTA2 DC gain | at least 26 dB | 30.52 | 28.34 | 31.31 | 29.20 | met |
-| wake-up from pd release | at most 200 ns | no figure | no figure | no figure | no figure | open |
-| power-down current | at most 2 uA at fast_hot | | | | 2.84 uA | open |
+| analog supply power | at most 4 mW at typ | 1.22 mW | | | | met |
+| start-up CM error 1 us after the ramp | at most 10 mV | 7.06 | 1.68 | 3.77 | 3.76 | met |
+| sampled-value THD, 1.096 MHz, -1 dBFS | at most -70 dBc | -107.1 | -109.6 | -103.4 | -112.5 | met |
+| THD, 10 mismatch samples | at most -70 dBc | -108.6 to -105.4 | | | | met |
+| first integrator settling to 0.2%, core extracted | at most 5 ns | 5.70 | 5.65 | 5.70 | 5.34 | open |
+| largest step of the settling record | at least 0.4 V | 0.510 | 0.481 | 0.461 | 0.488 | met |
+| OTA1 differential / CM phase margin | at least 55 deg | 112.6 / 137.6 | 96.3 / 148.7 | 93.0 / 141.3 | 106.6 / 143.8 | met |
+| OTA2 differential / CM phase margin | at least 55 deg | 93.4 / 112.8 | 86.7 / 113.2 | 83.8 / 122.3 | 89.1 / 106.7 | met |
+| OTA1 DC gain | 22.5 to 23.5 dB | 23.19 | 21.88 | 23.55 | 21.82 | open |
+| OTA1 DC gain, 10 mismatch samples | 22.5 to 23.5 dB | 23.09 to 23.27 | | | | met |
+| OTA1 DC gain at +/-0.285 V swing (printed only) | | 16.5 | 9.4 | 21.7 | 5.7 | |
+| OTA2 DC gain | at least 26 dB | 30.53 | 28.43 | 31.36 | 29.08 | met |
+| wake-up from pd release | at most 200 ns | 212 | no figure | no figure | no figure | open |
+| power-down current | at most 2 uA at fast_hot | | | | 1.51 uA | met |
 | injected t, input referred | at least 138 mV | 167.3 | 167.9 | 168.5 | 169.6 | met |
 | injected t, 10 mismatch samples | at least 138 mV | 162.3 to 171.1 | | | | met |
 | decisions that miss their period's t | 0 | 0 | 0 | 0 | 0 | met |
-| comparator decision at 1 mV | at most 1 ns | 0.40 | 0.71 | 0.96 | 0.25 | met |
-| step of v1 that t makes in calibration | at least 135 mV | -1.4 | 2.6 | 15.4 | -0.8 | open |
-| input that reaches Cs1 in calibration | at most 0.01 FS | 0.00002 | 0.0003 | 0.0087 | 0.00001 | met |
+| comparator decision at 1 mV | at most 1 ns | 0.41 | 0.72 | 0.97 | 0.25 | met |
+| step of v1 that t makes in calibration | at least 135 mV | 149.2 | 162.5 | 154.1 | 152.4 | met |
+| input that reaches Cs1 in calibration | at most 0.01 FS | 0.0002 | 0.0036 | 0.0016 | 0.0003 | met |
 
-The injected t at the four corners was read with `signoff sim signoff/modulator.toml
-tsize --samples 0` on this tree, since the run above judged its ten samples alone; the
-corner row is in the configuration now. The wake-up bench prints no figure at any
-corner because no starting state passes its density check after wake-up; a diagnostic
-read of the same runs gives 387 to 487 ns. In power-down at fast_hot the blocks draw
-the currents below, in uA, from the powercycle bench.
+The wake-up bench prints no figure at slow_hot, slow_cold and fast_hot, because its
+density gate reads only 11 to 23 decisions after wake-up, where one decision is 0.0625
+FS against the 0.05 FS it allows (design note 1.46). In power-down at fast_hot the
+blocks draw the currents below, in uA, from the powercycle bench.
 
 | clock_gen | bias | ref_ladder | bootstrap switches | integrator 1 | comparator 1 | integrator 2 | comparator 2 | ibias pin |
 |---|---|---|---|---|---|---|---|---|
-| 0.464 | 0.069 | 0.004 | 0.062 | 1.045 | 0.172 | 0.850 | 0.171 | 0.004 |
+| 0.460 | 0.069 | 0.004 | 0.062 | 0.414 | 0.172 | 0.156 | 0.171 | 0.004 |
 
 The drawn core's own configuration, signoff/core.toml, holds the settling row on the
-extracted core and reads the same 5.52 to 5.72 ns. The loop and t benches were also
-run at the crossings of the ranges (doc/crossings.rst), where OTA1's gain reads 21.5
-dB at ff, 1.08 V and 85 C.
+extracted core and reads the same 5.34 to 5.70 ns. The loop and t benches were also
+run at the crossings of the ranges on an earlier tree (doc/crossings.rst), where OTA1's
+gain read 21.5 dB at ff, 1.08 V and 85 C.
 
 ## 3 Drawn core
 
@@ -99,7 +97,15 @@ area and its checks, from the same run of signoff/core.toml.
 | bootstrap_switch | 1003.4 | no errors | match |
 | cap_array1 | 9529.8 | no errors | match |
 | sc_switches1 | 5614.2 | no errors | match |
-| ota1 | 14762 | no errors | match |
+| ota1 | 13644 | no errors | match |
+
+Every bench simulates these cells from the project's own extraction, which `make pex`
+writes under build/pex. layout/extract.tcl extracts each cell flat in Magic with the
+sign-off command's settings, and scripts/merge_fingers.tcl joins the fingers of each
+transistor into one device of the schematic's form (W summed, ng counted) and gives
+inner nets their schematic names. signoff checks that this netlist matches the
+schematic and holds Magic's capacitance. The whole macro then holds 472 MOS devices
+where Magic's netlist of one device a finger held 701.
 
 cap_array1 holds the Cs1 and Cf1 units of both sides in a common centroid inside a ring
 of dummies. The OTA1 pair, its cascode halves and its loads are each drawn as equal
@@ -110,29 +116,26 @@ is shown in doc/core_layout.png.
 
 ## 4 CPU time
 
-The whole sign-off run of `bash .ci/run` on a clean clone of commit 0a619b1 took 55
-minutes on 8 cores, about 390 CPU minutes, against the 200 CPU minutes that CI can spend on a machine of 2 cores; this
-stands in signoff/pending as cpu_budget. The table below gives the CPU minutes of each
-bench in that clean-clone run, read from its run folders, with eight runs side by
+The whole sign-off run of `make check` on this tree took 35 minutes on 8 cores, about
+250 CPU minutes, against the 200 CPU minutes that CI can spend on a machine of 2
+cores; this stands in signoff/pending as cpu_budget. The table below gives the CPU
+minutes of each bench in that run, read from its run folders, with eight runs side by
 side.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| modulator | 8 | 22.0 | 175.6 |
-| switch_thd | 14 | 4.9 | 67.9 |
-| powercycle | 4 | 16.5 | 66.1 |
-| calibration | 4 | 7.1 | 28.3 |
-| comparator | 4 | 4.5 | 18.1 |
-| integrator (signoff/modulator.toml) | 4 | 3.6 | 14.2 |
-| integrator (signoff/core.toml) | 4 | 2.9 | 11.5 |
-| loop1 | 14 | 0.3 | 4.6 |
-| tsize | 14 | 0.25 | 3.5 |
-| loop2 | 4 | 0.3 | 1.1 |
-| DRC, LVS and extraction of the core | 1 | 0.9 | 0.9 |
-| planted faults | 2 | | 0.6 |
-
-One modulator run at typ with the same settings took 17 CPU minutes with three other
-runs beside it, so the figures above, taken with eight side by side, run high.
+| modulator | 8 | 14.7 | 117.7 |
+| powercycle | 4 | 11.8 | 47.2 |
+| calibration | 4 | 7.3 | 29.3 |
+| comparator | 4 | 3.5 | 14.0 |
+| switch_thd | 14 | 0.9 | 12.4 |
+| integrator (signoff/modulator.toml) | 4 | 2.6 | 10.6 |
+| integrator (signoff/core.toml) | 4 | 2.2 | 8.8 |
+| tsize | 14 | 0.3 | 3.9 |
+| loop1 | 14 | 0.2 | 2.3 |
+| loop2 | 4 | 0.4 | 1.5 |
+| DRC, LVS and extraction of the core | 1 | 0.4 | 0.4 |
+| planted faults | 2 | | 0.7 |
 
 ## 5 Use
 
@@ -143,6 +146,7 @@ The commands below run from the project's root.
 | `make check` | builds everything from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make modulator` | netlists the leaf cells and runs the whole modulator at the typical corner |
 | `make layout` | draws the core in Magic and writes build/layout |
+| `make pex` | extracts the drawn core with each transistor's fingers merged and writes build/pex |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.rst, outside CI |
 
 The project needs these tools on the machine: xschem, ngspice, Magic, KLayout,
