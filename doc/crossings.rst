@@ -31,10 +31,10 @@ loop1 at fast_low_supply
 ::
 
     signoff sim build/crossings/crossings.toml loop1 --corner fast_low_supply --samples 0
-    loop1 fast_low_supply: op_converged=1, fu_diff=2.7015e+08, ph_diff=-67.411, t_mid_db=13.979, fu_cm=1.4044e+07, ph_cm=-19.719, dc_gain_db=21.508, pm_diff_deg=112.59, pm_cm_deg=160.28, gbw_mhz=642.75, beta=0.4203, loop_mhz=270.15, cm_loop_mhz=14.044, swing_gain_db=6.9056..6.9126, dc_gain_hi_db=6.9126, dc_gain_lo_db=6.9056
-    row ota1_phase_margin, met on the schematic: 112.5885 deg (at least 55) at fast_low_supply
-    row cmfb1_phase_margin, met on the schematic: 160.2814 deg (at least 55) at fast_low_supply
-    row ota1_gain, missed on the schematic: 21.50782 dB (at least 22.5, at most 23.5) at fast_low_supply
+    loop1 fast_low_supply: op_converged=1, fu_diff=2.8846e+08, ph_diff=-67.371, t_mid_db=14.081, fu_cm=2.8701e+07, ph_cm=-31.624, dc_gain_db=21.219, pm_diff_deg=112.63, pm_cm_deg=148.38, gbw_mhz=656.11, beta=0.43965, loop_mhz=288.46, cm_loop_mhz=28.701, swing_gain_db=4.9215..4.9344, dc_gain_hi_db=4.9344, dc_gain_lo_db=4.9215
+    row ota1_phase_margin, met on the schematic: 112.6291 deg (at least 55) at fast_low_supply
+    row cmfb1_phase_margin, met on the schematic: 148.3761 deg (at least 55) at fast_low_supply
+    row ota1_gain, missed on the schematic: 21.21917 dB (at least 22.5, at most 23.5) at fast_low_supply
     the run failed: child process exited abnormally
 
 loop2 at fast_low_supply
@@ -43,10 +43,10 @@ loop2 at fast_low_supply
 ::
 
     signoff sim build/crossings/crossings.toml loop2 --corner fast_low_supply --samples 0
-    loop2 fast_low_supply: op_converged=1, fu_diff=1.869e+08, ph_diff=-82.256, t_mid_db=21.325, fu_cm=59746, ph_cm=-74.643, dc_gain_db=27.677, pm_diff_deg=97.744, pm_cm_deg=105.36, gbw_mhz=388.33, beta=0.48128, loop_mhz=186.9, cm_loop_mhz=0.059746, swing_gain_db=27.457..27.457, dc_gain_hi_db=27.457, dc_gain_lo_db=27.457
-    row ota2_phase_margin, met on the schematic: 97.74353 deg (at least 55) at fast_low_supply
-    row cmfb2_phase_margin, met on the schematic: 105.3574 deg (at least 55) at fast_low_supply
-    row ota2_gain, met on the schematic: 27.67714 dB (at least 26) at fast_low_supply
+    loop2 fast_low_supply: op_converged=1, fu_diff=1.8671e+08, ph_diff=-82.232, t_mid_db=21.302, fu_cm=59904, ph_cm=-74.628, dc_gain_db=27.703, pm_diff_deg=97.768, pm_cm_deg=105.37, gbw_mhz=390.13, beta=0.47857, loop_mhz=186.71, cm_loop_mhz=0.059904, swing_gain_db=27.452..27.452, dc_gain_hi_db=27.452, dc_gain_lo_db=27.452
+    row ota2_phase_margin, met on the schematic: 97.76797 deg (at least 55) at fast_low_supply
+    row cmfb2_phase_margin, met on the schematic: 105.3725 deg (at least 55) at fast_low_supply
+    row ota2_gain, met on the schematic: 27.70298 dB (at least 26) at fast_low_supply
 
 tsize at fast_low_supply
 ------------------------
@@ -57,16 +57,46 @@ tsize at fast_low_supply
     tsize fast_low_supply: t_in_mv=169.63
     row t_size, met on the schematic: 169.629 mV (at least 138) at fast_low_supply
 
+comparator at fast_low_supply
+-----------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml comparator --corner fast_low_supply --samples 0
+    comparator fast_low_supply: yk=1.1951e-07..1.08, trise=3.7861e-10, tpin=1.0202e-09, tfall=3.4308e-10, t_follow_errors=0, offset_mv=-0.34375, decision_ns=0.37861, clk_to_y_ns=1.0203
+    row t_follow, met on the schematic: 0 decisions (at most 0) at fast_low_supply
+    row comparator_decision, met on the schematic: 0.378608 ns (at most 1) at fast_low_supply
+
+switch_thd at fast_low_supply
+-----------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml switch_thd --corner fast_low_supply --samples 0
+    switch_thd fast_low_supply: crossing=1.0663e-07..1.0066e-06, sample=-0.53605..0.53474, thd_dbc=-111.08
+    row thd, met: -111.084 dBc (at most -70) at fast_low_supply
+
+integrator at fast_low_supply
+-----------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml integrator --corner fast_low_supply --samples 0
+    integrator fast_low_supply: settle_ns=5.4287, step_v=0.4661, phases=5
+    row settling, missed on the schematic: 5.42866 ns (at most 5) at fast_low_supply
+    row settling_step, met on the schematic: 0.466103 V (at least 0.4) at fast_low_supply
+    the run failed: child process exited abnormally
+
 loop1 at slow_fast_rc
 ---------------------
 
 ::
 
     signoff sim build/crossings/crossings.toml loop1 --corner slow_fast_rc --samples 0
-    loop1 slow_fast_rc: op_converged=1, fu_diff=3.4909e+08, ph_diff=-84.123, t_mid_db=16.065, fu_cm=8.5524e+06, ph_cm=-19.257, dc_gain_db=22.988, pm_diff_deg=95.877, pm_cm_deg=160.74, gbw_mhz=774.55, beta=0.4507, loop_mhz=349.09, cm_loop_mhz=8.5524, swing_gain_db=17.29..17.291, dc_gain_hi_db=17.29, dc_gain_lo_db=17.291
-    row ota1_phase_margin, met on the schematic: 95.87725 deg (at least 55) at slow_fast_rc
-    row cmfb1_phase_margin, met on the schematic: 160.743 deg (at least 55) at slow_fast_rc
-    row ota1_gain, met on the schematic: 22.98756 dB (at least 22.5, at most 23.5) at slow_fast_rc
+    loop1 slow_fast_rc: op_converged=1, fu_diff=3.8403e+08, ph_diff=-87.137, t_mid_db=16.807, fu_cm=1.7025e+07, ph_cm=-29.999, dc_gain_db=23.127, pm_diff_deg=92.863, pm_cm_deg=150, gbw_mhz=795.01, beta=0.48305, loop_mhz=384.03, cm_loop_mhz=17.025, swing_gain_db=20.62..20.62, dc_gain_hi_db=20.62, dc_gain_lo_db=20.62
+    row ota1_phase_margin, met on the schematic: 92.86327 deg (at least 55) at slow_fast_rc
+    row cmfb1_phase_margin, met on the schematic: 150.0005 deg (at least 55) at slow_fast_rc
+    row ota1_gain, met on the schematic: 23.12679 dB (at least 22.5, at most 23.5) at slow_fast_rc
 
 loop2 at slow_fast_rc
 ---------------------
@@ -74,10 +104,10 @@ loop2 at slow_fast_rc
 ::
 
     signoff sim build/crossings/crossings.toml loop2 --corner slow_fast_rc --samples 0
-    loop2 slow_fast_rc: op_converged=1, fu_diff=3.1506e+08, ph_diff=-97.208, t_mid_db=24.108, fu_cm=1.0323e+05, ph_cm=-65.652, dc_gain_db=30.654, pm_diff_deg=82.792, pm_cm_deg=114.35, gbw_mhz=669.44, beta=0.47063, loop_mhz=315.06, cm_loop_mhz=0.10323, swing_gain_db=30.547..30.547, dc_gain_hi_db=30.547, dc_gain_lo_db=30.547
-    row ota2_phase_margin, met on the schematic: 82.79166 deg (at least 55) at slow_fast_rc
-    row cmfb2_phase_margin, met on the schematic: 114.3477 deg (at least 55) at slow_fast_rc
-    row ota2_gain, met on the schematic: 30.65386 dB (at least 26) at slow_fast_rc
+    loop2 slow_fast_rc: op_converged=1, fu_diff=3.1544e+08, ph_diff=-97.187, t_mid_db=24.144, fu_cm=1.0356e+05, ph_cm=-65.6, dc_gain_db=30.721, pm_diff_deg=82.813, pm_cm_deg=114.4, gbw_mhz=672.59, beta=0.46899, loop_mhz=315.44, cm_loop_mhz=0.10356, swing_gain_db=30.622..30.622, dc_gain_hi_db=30.622, dc_gain_lo_db=30.622
+    row ota2_phase_margin, met on the schematic: 82.81293 deg (at least 55) at slow_fast_rc
+    row cmfb2_phase_margin, met on the schematic: 114.3997 deg (at least 55) at slow_fast_rc
+    row ota2_gain, met on the schematic: 30.72059 dB (at least 26) at slow_fast_rc
 
 tsize at slow_fast_rc
 ---------------------
@@ -88,16 +118,46 @@ tsize at slow_fast_rc
     tsize slow_fast_rc: t_in_mv=167.87
     row t_size, met on the schematic: 167.871 mV (at least 138) at slow_fast_rc
 
+comparator at slow_fast_rc
+--------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml comparator --corner slow_fast_rc --samples 0
+    comparator slow_fast_rc: yk=-1.6323e-08..1.08, trise=9.5401e-10, tpin=1.9267e-09, tfall=9.5233e-10, t_follow_errors=0, offset_mv=0.03125, decision_ns=0.95401, clk_to_y_ns=1.9267
+    row t_follow, met on the schematic: 0 decisions (at most 0) at slow_fast_rc
+    row comparator_decision, met on the schematic: 0.954006 ns (at most 1) at slow_fast_rc
+
+switch_thd at slow_fast_rc
+--------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml switch_thd --corner slow_fast_rc --samples 0
+    switch_thd slow_fast_rc: crossing=1.0663e-07..1.0066e-06, sample=-0.53644..0.53536, thd_dbc=-102.49
+    row thd, met: -102.492 dBc (at most -70) at slow_fast_rc
+
+integrator at slow_fast_rc
+--------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml integrator --corner slow_fast_rc --samples 0
+    integrator slow_fast_rc: settle_ns=5.6795, step_v=0.46855, phases=5
+    row settling, missed on the schematic: 5.67948 ns (at most 5) at slow_fast_rc
+    row settling_step, met on the schematic: 0.468546 V (at least 0.4) at slow_fast_rc
+    the run failed: child process exited abnormally
+
 loop1 at fast_slow_rc
 ---------------------
 
 ::
 
     signoff sim build/crossings/crossings.toml loop1 --corner fast_slow_rc --samples 0
-    loop1 fast_slow_rc: op_converged=1, fu_diff=1.642e+08, ph_diff=-75.737, t_mid_db=15.979, fu_cm=2.718e+07, ph_cm=-36.14, dc_gain_db=23.177, pm_diff_deg=104.26, pm_cm_deg=143.86, gbw_mhz=376.07, beta=0.43662, loop_mhz=164.2, cm_loop_mhz=27.18, swing_gain_db=14.614..14.619, dc_gain_hi_db=14.619, dc_gain_lo_db=14.614
-    row ota1_phase_margin, met on the schematic: 104.2627 deg (at least 55) at fast_slow_rc
-    row cmfb1_phase_margin, met on the schematic: 143.8603 deg (at least 55) at fast_slow_rc
-    row ota1_gain, met on the schematic: 23.17745 dB (at least 22.5, at most 23.5) at fast_slow_rc
+    loop1 fast_slow_rc: op_converged=1, fu_diff=1.7069e+08, ph_diff=-75.558, t_mid_db=16.14, fu_cm=4.0586e+07, ph_cm=-43.29, dc_gain_db=22.838, pm_diff_deg=104.44, pm_cm_deg=136.71, gbw_mhz=369.06, beta=0.46251, loop_mhz=170.69, cm_loop_mhz=40.586, swing_gain_db=7.7351..7.743, dc_gain_hi_db=7.743, dc_gain_lo_db=7.7351
+    row ota1_phase_margin, met on the schematic: 104.4421 deg (at least 55) at fast_slow_rc
+    row cmfb1_phase_margin, met on the schematic: 136.7101 deg (at least 55) at fast_slow_rc
+    row ota1_gain, met on the schematic: 22.8377 dB (at least 22.5, at most 23.5) at fast_slow_rc
 
 loop2 at fast_slow_rc
 ---------------------
@@ -105,10 +165,10 @@ loop2 at fast_slow_rc
 ::
 
     signoff sim build/crossings/crossings.toml loop2 --corner fast_slow_rc --samples 0
-    loop2 fast_slow_rc: op_converged=1, fu_diff=1.4134e+08, ph_diff=-91.313, t_mid_db=23.843, fu_cm=70983, ph_cm=-67.496, dc_gain_db=30.043, pm_diff_deg=88.687, pm_cm_deg=112.5, gbw_mhz=288.57, beta=0.48979, loop_mhz=141.34, cm_loop_mhz=0.070983, swing_gain_db=29.968, dc_gain_hi_db=29.968, dc_gain_lo_db=29.968
-    row ota2_phase_margin, met on the schematic: 88.68665 deg (at least 55) at fast_slow_rc
-    row cmfb2_phase_margin, met on the schematic: 112.5036 deg (at least 55) at fast_slow_rc
-    row ota2_gain, met on the schematic: 30.04321 dB (at least 26) at fast_slow_rc
+    loop2 fast_slow_rc: op_converged=1, fu_diff=1.4126e+08, ph_diff=-91.286, t_mid_db=23.779, fu_cm=70968, ph_cm=-67.494, dc_gain_db=29.983, pm_diff_deg=88.714, pm_cm_deg=112.51, gbw_mhz=288.55, beta=0.48953, loop_mhz=141.26, cm_loop_mhz=0.070968, swing_gain_db=29.897..29.897, dc_gain_hi_db=29.897, dc_gain_lo_db=29.897
+    row ota2_phase_margin, met on the schematic: 88.71421 deg (at least 55) at fast_slow_rc
+    row cmfb2_phase_margin, met on the schematic: 112.5056 deg (at least 55) at fast_slow_rc
+    row ota2_gain, met on the schematic: 29.98299 dB (at least 26) at fast_slow_rc
 
 tsize at fast_slow_rc
 ---------------------
@@ -118,4 +178,34 @@ tsize at fast_slow_rc
     signoff sim build/crossings/crossings.toml tsize --corner fast_slow_rc --samples 0
     tsize fast_slow_rc: t_in_mv=169.63
     row t_size, met on the schematic: 169.629 mV (at least 138) at fast_slow_rc
+
+comparator at fast_slow_rc
+--------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml comparator --corner fast_slow_rc --samples 0
+    comparator fast_slow_rc: yk=-7.222e-08..1.32, trise=2.4069e-10, tpin=7.1238e-10, tfall=2.4002e-10, t_follow_errors=0, offset_mv=0.34375, decision_ns=0.24069, clk_to_y_ns=0.71238
+    row t_follow, met on the schematic: 0 decisions (at most 0) at fast_slow_rc
+    row comparator_decision, met on the schematic: 0.240693 ns (at most 1) at fast_slow_rc
+
+switch_thd at fast_slow_rc
+--------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml switch_thd --corner fast_slow_rc --samples 0
+    switch_thd fast_slow_rc: crossing=1.0663e-07..1.0066e-06, sample=-0.53577..0.53441, thd_dbc=-113.31
+    row thd, met: -113.309 dBc (at most -70) at fast_slow_rc
+
+integrator at fast_slow_rc
+--------------------------
+
+::
+
+    signoff sim build/crossings/crossings.toml integrator --corner fast_slow_rc --samples 0
+    integrator fast_slow_rc: settle_ns=5.7606, step_v=0.51471, phases=5
+    row settling, missed on the schematic: 5.76057 ns (at most 5) at fast_slow_rc
+    row settling_step, met on the schematic: 0.514706 V (at least 0.4) at fast_slow_rc
+    the run failed: child process exited abnormally
 

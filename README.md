@@ -82,9 +82,10 @@ blocks draw the currents below, in uA, from the powercycle bench.
 | 0.460 | 0.069 | 0.004 | 0.062 | 0.414 | 0.172 | 0.156 | 0.171 | 0.004 |
 
 The drawn core's own configuration, signoff/core.toml, holds the settling row on the
-extracted core and reads the same 5.34 to 5.70 ns. The loop and t benches were also
-run at the crossings of the ranges on an earlier tree (doc/crossings.rst), where OTA1's
-gain read 21.5 dB at ff, 1.08 V and 85 C.
+extracted core and reads the same 5.34 to 5.70 ns. Every block bench was also run once
+at the three crossings of the ranges with `make crossings` (doc/crossings.rst). Every
+row holds there except two that are open at the corners as well: OTA1's gain reads
+21.22 dB at ff, 1.08 V and 85 C, and settling reads 5.43 to 5.76 ns.
 
 ## 3 Drawn core
 
@@ -136,6 +137,10 @@ side.
 | loop2 | 4 | 0.4 | 1.5 |
 | DRC, LVS and extraction of the core | 1 | 0.4 | 0.4 |
 | planted faults | 2 | | 0.7 |
+
+`bash .ci/run` on a clean clone of the same design, with an empty HOME, then took 44
+minutes on 8 cores and exited 0, with `make crossings` running beside it; its modulator
+runs took 16.3 CPU minutes each.
 
 ## 5 Use
 
