@@ -319,4 +319,4 @@ C {lab_pin.sym} 1520 2370 0 1 {name=lrefon_d lab=refsink}
 C {lab_pin.sym} 1480 2400 0 0 {name=lrefon_g lab=pdb}
 C {lab_pin.sym} 1520 2430 0 1 {name=lrefon_s lab=vssa}
 C {lab_pin.sym} 1520 2400 0 1 {name=lrefon_b lab=vssa}
-T {opens the replica sink in power-down, where its full drain voltage leaked 0.6 uA at fast_hot; 4 um drops about 2 mV} 1560 2440 0 0 0.2 0.2 {}
+T {opens the replica sink in power-down, where its full drain voltage leaked 0.7 uA at fast_hot; 4 um drops about 2 mV} 1560 2440 0 0 0.2 0.2 {}

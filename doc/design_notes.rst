@@ -503,3 +503,13 @@ gear. A modulator run then takes 14.7 CPU minutes with eight runs side by side, 
 the whole run about 250 CPU minutes, 35 minutes on 8 cores, against the 200 CPU
 minutes that CI can spend on 2 cores. The modulator's eight runs take 118 of them. The
 row cpu_budget stays open.
+
+1.48 loop1 operating point at slow_cold
+---------------------------------------
+
+With the replica sink at 11.2 um, loop1's operating point failed at slow_cold: gmin
+and source stepping both stopped with vbp near 0 V, since the replica diode can rest
+off when its nodes start at 0 V. A nodeset of 0.6 V on vbp, beside the existing ones on
+the outputs and the sense node, lets the operating point converge at every corner and
+sample, and loop1 prints op_converged there (full run).
+
