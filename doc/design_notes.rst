@@ -424,9 +424,9 @@ the main pair, which took most of the tail current. Short modulator runs at typ 
 periods, extracted core) with the replica sink at 18, 12 and 10 um put the outputs at
 0.82, 0.63 and 0.55 V, with vcm at 0.64, 0.61 and 0.59 V. The sink is now 11.2 um, and
 the full run reads a t step of 149, 162, 154 and 152 mV at typ, slow_hot, slow_cold and
-fast_hot. loop1 reads the same gain at the centre (23.19 dB at
-typ, 21.88 dB at slow_hot), while its gain at the swing extremes fell from 20.7 to 16.5
-dB at typ and from 10.2 to 9.4 dB at slow_hot, read at loop1's own operating point.
+fast_hot. loop1 reads the same gain at the centre (23.19 dB at typ, 21.88 dB at
+slow_hot), while its gain at the swing extremes fell from 20.7 to 16.5 dB at typ and
+from 10.2 to 9.4 dB at slow_hot, read at loop1's own operating point.
 A replica of the half circuit, a replica pair on vcmi over a replica tail at the
 tail's density, was also run under trap: the calibration bench then put the outputs at
 0.66 V at typ and 0.64 V at slow_hot, 40 to 60 mV above vcm, and read a t step of 120
@@ -499,10 +499,10 @@ extraction with merged fingers (note 1.44) cut the time of each Newton iteration
 whole-macro run by about 30%, and the comparator bench runs trap, where the decision
 time moved by 4 ps. Trap for the whole-macro decks halved their time points, but it
 stopped in five of twelve runs and moved the density error (note 1.43), so they run
-gear. A modulator run then takes 14.7 CPU minutes with eight runs side by side, and
-the whole run about 250 CPU minutes, 35 minutes on 8 cores, against the 200 CPU
-minutes that CI can spend on 2 cores. The modulator's eight runs take 118 of them. The
-row cpu_budget stays open.
+gear. In the CI run of commit 77073d0 a modulator run takes 14.5 CPU minutes with
+eight runs side by side, and the whole run about 240 CPU minutes, 34 minutes on 8
+cores, against the 200 CPU minutes that CI can spend on 2 cores. The modulator's eight
+runs take 116 of them. The row cpu_budget stays open.
 
 1.48 loop1 operating point at slow_cold
 ---------------------------------------

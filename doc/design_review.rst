@@ -229,7 +229,7 @@ extracted, and rows still open stand in signoff/pending.
      - One thread a run, KLU, saved nodes only and a density window that opens once the
        loop has settled. Relaxed tolerances that halved a run stopped at a clock edge,
        so the whole-macro decks run gear at reltol 1e-3. The project's own extraction
-       with merged fingers (FC6) brings the whole run from about 390 to about 250 CPU
+       with merged fingers (FC6) brings the whole run from about 390 to about 240 CPU
        minutes (open, listed as cpu_budget).
      - README, CPU minutes of each bench
    * - DR17

@@ -35,8 +35,9 @@ listed in signoff/pending.
 
 ## 2 Results
 
-The figures below come from one `signoff run` of each configuration in signoff/ on this
-tree (`make check`), at the four corners of the specification (typ: tt, 1.20 V, 27 C;
+The figures below come from the CI run of commit 77073d0, `bash .ci/run` on a clean
+clone with an empty HOME, which runs `make check` and so one `signoff run` of each
+configuration in signoff/, at the four corners of the specification (typ: tt, 1.20 V, 27 C;
 slow_hot: ss, 1.08 V, 85 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C)
 and, where a row asks for it, at fixed-seed mismatch samples at typ. The four cells of
 the drawn core (bootstrap_switch, ota1, cap_array1, sc_switches1) are simulated
@@ -117,30 +118,25 @@ is shown in doc/core_layout.png.
 
 ## 4 CPU time
 
-The whole sign-off run of `make check` on this tree took 35 minutes on 8 cores, about
-250 CPU minutes, against the 200 CPU minutes that CI can spend on a machine of 2
-cores; this stands in signoff/pending as cpu_budget. The table below gives the CPU
-minutes of each bench in that run, read from its run folders, with eight runs side by
-side.
+The same CI run took 34 minutes on 8 cores, about 240 CPU minutes, and exited 0. That
+is over the 200 CPU minutes that CI can spend on a machine of 2 cores, and stands in
+signoff/pending as cpu_budget. The table below gives the CPU minutes of each bench in
+that run, read from its run folders, with eight runs side by side.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| modulator | 8 | 14.7 | 117.7 |
-| powercycle | 4 | 11.8 | 47.2 |
-| calibration | 4 | 7.3 | 29.3 |
-| comparator | 4 | 3.5 | 14.0 |
-| switch_thd | 14 | 0.9 | 12.4 |
-| integrator (signoff/modulator.toml) | 4 | 2.6 | 10.6 |
-| integrator (signoff/core.toml) | 4 | 2.2 | 8.8 |
-| tsize | 14 | 0.3 | 3.9 |
-| loop1 | 14 | 0.2 | 2.3 |
-| loop2 | 4 | 0.4 | 1.5 |
-| DRC, LVS and extraction of the core | 1 | 0.4 | 0.4 |
+| modulator | 8 | 14.5 | 116.3 |
+| powercycle | 4 | 11.2 | 44.9 |
+| calibration | 4 | 7.0 | 28.2 |
+| comparator | 4 | 3.5 | 13.8 |
+| switch_thd | 14 | 0.7 | 9.9 |
+| integrator (signoff/modulator.toml) | 4 | 2.4 | 9.7 |
+| integrator (signoff/core.toml) | 4 | 1.9 | 7.8 |
+| tsize | 14 | 0.2 | 3.4 |
+| loop1 | 14 | 0.1 | 2.1 |
+| loop2 | 4 | 0.3 | 1.4 |
+| DRC, LVS and extraction of the core | 1 | 0.5 | 0.5 |
 | planted faults | 2 | | 0.7 |
-
-`bash .ci/run` on a clean clone of the same design, with an empty HOME, then took 44
-minutes on 8 cores and exited 0, with `make crossings` running beside it; its modulator
-runs took 16.3 CPU minutes each.
 
 ## 5 Use
 
