@@ -63,9 +63,9 @@ pex: layout $(LAYOUT_CELLS:%=build/xschem/%.spice)
 # Logic
 # -----------------------------------------------------------------------------
 rtl:
-	verilator --lint-only -Wall rtl/lms_engine.sv
+	verilator --lint-only -Wall --top-module lms_engine rtl/lms_control.sv rtl/lms_engine.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp rtl/lms_engine.sv
+	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp rtl/lms_control.sv rtl/lms_engine.sv
 
 # -----------------------------------------------------------------------------
 # Checks

@@ -22,11 +22,24 @@ module lms_engine (
     localparam logic signed [SUM_WIDTH-1:0] WORD_MAX  = SUM_WIDTH'(32767);
     localparam logic signed [SUM_WIDTH-1:0] WORD_MIN  = -SUM_WIDTH'(32768);
 
-    // pd is read once the freeze of the taps is added; the first cut ignores it
+    // -------------------------------------------------------------------------
+    // Control
+    // -------------------------------------------------------------------------
     /* verilator lint_off UNUSEDSIGNAL */
-    logic pd_unused;
+    logic       adapt;
+    logic [4:0] mu_shift;
     /* verilator lint_on UNUSEDSIGNAL */
-    assign pd_unused = pd;
+
+    lms_control control (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .pd       (pd),
+        .cal      (cal),
+        .t_en     (t_en),
+        .adapt    (adapt),
+        .mu_shift (mu_shift),
+        .ready    (ready)
+    );
 
     // -------------------------------------------------------------------------
     // Bit capture
@@ -48,18 +61,16 @@ module lms_engine (
     // -------------------------------------------------------------------------
     // Test sequence
     // -------------------------------------------------------------------------
-    // Launch t and t_en on the falling edge, while comparator 1 is in reset,
-    // so that neither moves inside its sampling window at the rising edge.
+    // Launch t on the falling edge, while comparator 1 is in reset,
+    // so that it never moves inside its sampling window at the rising edge.
     // PRBS15, x^15 + x^14 + 1
     logic [14:0] lfsr;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lfsr <= '1;
-            t_en <= 1'b0;
         end else begin
             lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
-            t_en <= cal;
         end
     end
 
@@ -113,6 +124,5 @@ module lms_engine (
         end
     end
 
-    assign ready = 1'b0;
 
 endmodule
