@@ -27,6 +27,8 @@ golden-mash whole modulator in calibration with a live input
 .csparam first_period = {first_period}
 .csparam count        = {count}
 .csparam vdd          = {vdd}
+.csparam window_from  = {tclk + first_period * period}
+.csparam window_to    = {tclk + (first_period + count) * period}
 
 * -----------------------------------------------------------------------------
 * Supplies and references
@@ -91,7 +93,7 @@ xly2 y2 0 cparasitic c=10f
 * -----------------------------------------------------------------------------
 * Analysis and figures
 * -----------------------------------------------------------------------------
-.save v(t) v(y1) v(vinp) v(vinn) v(xmac.v1p) v(xmac.v1n)
+.save v(t) v(y1) v(vinp) v(vinn) v(xmac.v1p) v(xmac.v1n) i(vdda)
 * The modulator deck's reltol and method, for steps of 0.3 V and an input leak
 * read against a 0.6 V full scale. trtol stays at its default, since at 20 this
 * run stopped at typ with a time step too small at refp (design note 1.43).
@@ -100,6 +102,12 @@ xly2 y2 0 cparasitic c=10f
 
 .control
 run
+
+* Supply power while calibrating
+meas tran idd_cal avg i(vdda) from=$&window_from to=$&window_to
+let power_cal_mw = -idd_cal * vdd * 1000
+print power_cal_mw
+
 echo "period $&period" > calibration_params.txt
 echo "tclk $&tclk" >> calibration_params.txt
 echo "first_period $&first_period" >> calibration_params.txt

@@ -513,3 +513,20 @@ off when its nodes start at 0 V. A nodeset of 0.6 V on vbp, beside the existing 
 the outputs and the sense node, lets the operating point converge at every corner and
 sample, and loop1 prints op_converged there (full run).
 
+
+1.49 Cost of a whole-macro period
+---------------------------------
+
+A full modulator run at typ took 757 CPU seconds under gear (296 periods, 2.6 s a
+period, with other runs beside it): 79 accepted time points and 400 Newton iterations
+a period, 14% of the points rejected. Four variants ran the same 44 periods at typ.
+Gear as committed took 117.6 s. Looser vntol (1e-5) and abstol (1e-10) took 109.5 s
+with the same time points, a gain too small to matter. Looser still, with vntol 1e-4,
+abstol 1e-9 and chgtol 1e-15, took 163.8 s, with 66% more time points. Trap took
+131.0 s, with more rejected points. A full trap run with 2 pF from refp and from refn to
+ground in the bench ran through to the end with the same density error (0.023 FS) and
+power (1.225 mW), so the stop of note 1.43 is the undamped ringing of that stiff node,
+but it took 900 s against gear's 757 s. None of these is kept. At about 14 us for each
+PSP device and iteration, the cost is the 472 devices times the iterations, and the
+remaining lever is the device count: the wake counter's 98 devices in clock_gen stay
+static once it has counted, and the two comparators hold 122.
