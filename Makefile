@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl layout pex check tests signoff modulator crossings clean FORCE
+.PHONY: all netlists rtl logic layout pex check tests signoff modulator crossings clean FORCE
 
 all: netlists rtl layout pex
 
@@ -62,10 +62,17 @@ pex: layout $(LAYOUT_CELLS:%=build/xschem/%.spice)
 # -----------------------------------------------------------------------------
 # Logic
 # -----------------------------------------------------------------------------
+RTL := rtl/lms_control.sv rtl/lms_engine.sv
+
 rtl:
-	verilator --lint-only -Wall --top-module lms_engine rtl/lms_control.sv rtl/lms_engine.sv
+	verilator --lint-only -Wall --top-module lms_engine rtl/waivers.vlt $(RTL)
+	yosys -q -p 'read_slang --top lms_control rtl/lms_control.sv'
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp rtl/lms_control.sv rtl/lms_engine.sv
+	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp $(RTL)
+
+# Logic bench and reset test, as the logic bench of signoff runs them
+logic: rtl
+	tclsh scripts/logic.tcl
 
 # -----------------------------------------------------------------------------
 # Checks
