@@ -153,7 +153,8 @@ module control_bench;
         for (int level = 0; level < 32; level++) begin
             if (updates[level] != ((level >= 10 && level <= 20) ? LEVEL_CYCLES : 0)) begin
                 ok = 1'b0;
-                detail = {detail, $sformatf(" mu_shift %0d: %0d updates", level, updates[level])};
+                detail = {detail, (detail == "") ? "" : ", ",
+                    $sformatf("mu_shift %0d got %0d updates", level, updates[level])};
             end
         end
         report(name, ok, detail);
