@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl layout pex check tests signoff modulator crossings clean FORCE
+.PHONY: all netlists rtl model layout pex check tests signoff modulator crossings windows clean FORCE
 
-all: netlists rtl layout pex
+all: netlists rtl model layout pex
 
 # -----------------------------------------------------------------------------
 # Leaf netlists, rebuilt from the schematics on every call
@@ -66,6 +66,22 @@ rtl:
 	verilator --lint-only -Wall --top-module lms_engine rtl/lms_control.sv rtl/lms_engine.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp rtl/lms_control.sv rtl/lms_engine.sv
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+# The model with the calibrating and the nominal engine, for the model and
+# agreement benches. Built portable: gcc miscompiles under -march=native.
+MODEL_SOURCES := model/mash_model.sv model/bench_control.sv rtl/lms_engine.sv model/model_top.sv
+
+model: build/model/harness
+
+build/model/harness: $(MODEL_SOURCES) model/harness.cpp
+	@mkdir -p build/model
+	verilator --cc --exe --build -O3 -Wall -Wno-DECLFILENAME -Wno-REALCVT \
+	  --top-module model_top --Mdir build/model/obj -CFLAGS "-O2 -std=c++17" \
+	  -o ../harness $(MODEL_SOURCES) model/harness.cpp >build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Checks

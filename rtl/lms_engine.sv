@@ -25,10 +25,8 @@ module lms_engine (
     // -------------------------------------------------------------------------
     // Control
     // -------------------------------------------------------------------------
-    /* verilator lint_off UNUSEDSIGNAL */
     logic       adapt;
     logic [4:0] mu_shift;
-    /* verilator lint_on UNUSEDSIGNAL */
 
     lms_control control (
         .clk      (clk),
@@ -77,17 +75,85 @@ module lms_engine (
     assign t = lfsr[14];
 
     // -------------------------------------------------------------------------
-    // Taps
+    // Delay line of t
     // -------------------------------------------------------------------------
-    // Held at the nominal (1, -1, 0, 0, 0, 0, 0, 0) until adaptation is added.
-    logic [TAPS-1:0][15:0] tap;
+    // t_line[j] holds the t that comparator 1 used j edges ago. A decision's
+    // t first reaches D through y2_line[0] LAG edges later (measured in the
+    // model), and reaches the low-passed error ORDER + 1 edges after that,
+    // centred ORDER / 2 edges further back. Tap k correlates the error with
+    // t_line[BASE + k].
+    localparam int ORDER = 8;
+    localparam int LAG   = 2;
+    localparam int BASE  = LAG + 1 + ORDER + ORDER / 2;
+    localparam int LINE  = BASE + TAPS;
+
+    logic [LINE-1:0] t_line;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            tap    <= '0;
-            tap[0] <= ONE;
-            tap[1] <= -ONE;
+            t_line <= '0;
+        end else begin
+            t_line <= {t_line[LINE-2:0], t};
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Low-pass of D
+    // -------------------------------------------------------------------------
+    // Binomial (1 + z^-1)^ORDER in registered stages, on D with 8 fractional
+    // bits. The shaped stage-2 noise would otherwise swamp each update.
+    localparam int ERROR_WIDTH = 16;
+    localparam int LOW_WIDTH   = ERROR_WIDTH + ORDER;
+
+    logic signed [SUM_WIDTH-1:0]   sum;
+    logic [ORDER:0][LOW_WIDTH-1:0] low;
+    logic [ORDER-1:0][LOW_WIDTH-1:0] low_delayed;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            low         <= '0;
+            low_delayed <= '0;
+        end else begin
+            low[0]      <= LOW_WIDTH'($signed(sum[SUM_WIDTH-1:4]));
+            low_delayed <= low[ORDER-1:0];
+            for (int i = 1; i <= ORDER; i++) begin
+                low[i] <= low[i - 1] + low_delayed[i - 1];
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Taps
+    // -------------------------------------------------------------------------
+    // Sign-data LMS. Each tap accumulates ACC_WIDTH bits, of which the word
+    // uses the top 16 (12 fractional bits). The error low[ORDER] is D in
+    // units of 2^-16 FS, so a step of mu = 2^-mu_shift adds
+    // low[ORDER] 2^(14 - mu_shift) accumulator units (2^-30 FS). mu_shift
+    // runs from 10 to 20.
+    localparam int ACC_WIDTH = 34;
+    localparam int EXTRA     = ACC_WIDTH - 16;
+
+    logic signed [ACC_WIDTH-1:0] step;
+    logic [TAPS-1:0][ACC_WIDTH-1:0] accumulator;
+    logic [TAPS-1:0][15:0]          tap;
+
+    assign step = ($signed(ACC_WIDTH'($signed(low[ORDER]))) <<< 4) >>> (mu_shift - 5'd10);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            accumulator    <= '0;
+            accumulator[0] <= {ONE, EXTRA'(0)};
+            accumulator[1] <= {-ONE, EXTRA'(0)};
+        end else if (adapt) begin
+            for (int k = 0; k < TAPS; k++) begin
+                accumulator[k] <= t_line[BASE + k] ? accumulator[k] + step
+                                                  : accumulator[k] - step;
+            end
+        end
+    end
+
+    for (genvar k = 0; k < TAPS; k++) begin : g_tap_word
+        assign tap[k] = accumulator[k][ACC_WIDTH-1 -: 16];
     end
 
     // -------------------------------------------------------------------------
@@ -99,7 +165,6 @@ module lms_engine (
 
     // partial[k] sums z^-1 Y1 and the first k taps
     logic [TAPS:0][SUM_WIDTH-1:0] partial;
-    logic signed [SUM_WIDTH-1:0]  sum;
 
     assign partial[0] = y1_line[1] ? SUM_WIDTH'(ONE) : -SUM_WIDTH'(ONE);
 
