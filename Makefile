@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl logic layout pex check tests signoff modulator crossings clean FORCE
+.PHONY: all netlists rtl logic model layout pex check tests signoff modulator crossings windows clean FORCE
 
-all: netlists rtl layout pex
+all: netlists rtl model layout pex
 
 # -----------------------------------------------------------------------------
 # Leaf netlists, rebuilt from the schematics on every call
@@ -73,6 +73,22 @@ rtl:
 # Logic bench and reset test, as the logic bench of signoff runs them
 logic: rtl
 	tclsh scripts/logic.tcl
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+# The model with the calibrating and the nominal engine, for the model and
+# agreement benches. Built portable: gcc miscompiles under -march=native.
+MODEL_SOURCES := model/mash_model.sv model/bench_control.sv rtl/lms_engine.sv model/model_top.sv
+
+model: build/model/harness
+
+build/model/harness: $(MODEL_SOURCES) model/harness.cpp
+	@mkdir -p build/model
+	verilator --cc --exe --build -O3 -Wall -Wno-DECLFILENAME -Wno-REALCVT \
+	  --top-module model_top --Mdir build/model/obj -CFLAGS "-O2 -std=c++17" \
+	  -o ../harness $(MODEL_SOURCES) model/harness.cpp >build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Checks
