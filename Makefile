@@ -66,7 +66,7 @@ RTL := rtl/lms_control.sv rtl/lms_engine.sv
 
 rtl:
 	verilator --lint-only -Wall --top-module lms_engine rtl/waivers.vlt $(RTL)
-	yosys -q -p 'read_slang --top lms_control rtl/lms_control.sv'
+	yosys -q -p 'read_slang --top lms_engine $(RTL)'
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp $(RTL)
 

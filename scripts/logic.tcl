@@ -138,6 +138,19 @@ proc logic::control_bench {folder} {
     return [run $folder control_bench [list vvp -n $image]]
 }
 
+# Verilator build of the engine around the model, run on the fixed parameters
+proc logic::engine_bench {folder} {
+    variable rtl
+    set objects [file join $folder engine_obj]
+    file delete -force $objects
+    run $folder engine_build [list verilator --cc --exe --build --build-jobs 1 \
+        --top-module engine_top --Mdir $objects -o engine_bench -CFLAGS -O1 \
+        rtl/waivers.vlt model/mash_model.sv {*}$rtl tests/logic/engine_top.sv \
+        tests/logic/engine_bench.cpp]
+    return [run $folder engine_bench [list [file join $objects engine_bench] \
+        tests/logic/model_params.txt]]
+}
+
 proc logic::reset_test {folder} {
     variable iverilog
     variable rtl
@@ -155,7 +168,8 @@ proc logic::main {} {
     if {[catch {
         set cases [dict create]
         set figures {}
-        foreach {bench text} [list control_bench [control_bench $folder]] {
+        foreach {bench text} [list control_bench [control_bench $folder] \
+                                   engine_bench [engine_bench $folder]] {
             lassign [read_cases $text $bench] found printed
             set cases [dict merge $cases $found]
             lappend figures {*}$printed

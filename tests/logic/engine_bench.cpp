@@ -1,0 +1,477 @@
+// =============================================================================
+// engine_bench.cpp    self-checking bench of the engine around the model
+// =============================================================================
+
+#include "Vengine_top.h"
+#include "verilated.h"
+
+#include <array>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr int    TAPS         = 8;
+constexpr double ONE          = 4096.0;
+constexpr double PERIOD_NS    = 12.5;
+constexpr int    READY_RISES  = 20;
+constexpr int    HOLD_RISES   = 34;
+constexpr long   LEVEL_CYCLES = 381300;
+constexpr long   SCHEDULE     = 11 * LEVEL_CYCLES;
+constexpr int    RESPONSE     = 40;
+
+// Largest distance of a converged tap from the exact W, and largest low-passed
+// t left in D at a tap's lag, both in LSB of 2^-12
+constexpr double TAP_TOLERANCE_LSB      = 16.0;
+constexpr double RESIDUAL_TOLERANCE_LSB = 2.0;
+
+// The engine low-passes D with a binomial of this order before it correlates
+constexpr int LOW_PASS_ORDER = 8;
+
+// t first reaches D = z^-1 Y1 + W Y2 this many rises after comparator 1 reads it
+constexpr int D_LAG = 2;
+
+using Taps = std::array<int, TAPS>;
+
+std::map<std::string, double> parameters;
+
+[[noreturn]] void stop(const std::string &message) {
+    std::fprintf(stderr, "engine_bench: %s\n", message.c_str());
+    std::exit(1);
+}
+
+void report(const std::string &name, bool ok, const std::string &detail) {
+    if (ok) {
+        std::printf("pass %s\n", name.c_str());
+    } else {
+        std::printf("fail %s: %s\n", name.c_str(), detail.c_str());
+    }
+}
+
+std::string taps_text(const Taps &taps) {
+    std::string text;
+    for (int k = 0; k < TAPS; ++k) {
+        text += (k ? " " : "") + std::to_string(taps[k]);
+    }
+    return text;
+}
+
+// -----------------------------------------------------------------------------
+// Model parameters
+// -----------------------------------------------------------------------------
+void read_parameters(const std::string &path) {
+    std::ifstream stream(path);
+    if (!stream) {
+        stop("cannot read " + path);
+    }
+    std::string line;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#') {
+            continue;
+        }
+        std::istringstream words(line);
+        std::string name, value, rest;
+        if (!(words >> name >> value) || (words >> rest)) {
+            stop(path + " line " + std::to_string(number) + " is not 'name value'");
+        }
+        char *end = nullptr;
+        double number_value = std::strtod(value.c_str(), &end);
+        if (*end != '\0' || !std::isfinite(number_value)) {
+            stop(path + " line " + std::to_string(number) + " holds no number");
+        }
+        parameters[name] = number_value;
+    }
+}
+
+// -----------------------------------------------------------------------------
+// Clock and monitors
+// -----------------------------------------------------------------------------
+// Each rise is judged on the values just before it, as the flops see them.
+struct Bench {
+    Vengine_top top;
+    long        rises = 0;
+    long        updates = 0;
+    std::vector<int> t_seen;    // t as comparator 1 reads it, +1, -1 or 0
+    std::vector<int> y1_seen;   // bits as the engine captures them
+    std::vector<int> y2_seen;
+
+    void eval() { top.eval(); }
+
+    void rise() {
+        if (top.adapt) {
+            ++updates;
+        }
+        t_seen.push_back(top.t_en ? (top.t ? 1 : -1) : 0);
+        y1_seen.push_back(top.y1 ? 1 : -1);
+        y2_seen.push_back(top.y2 ? 1 : -1);
+        top.clk = 1;
+        top.eval();
+        ++rises;
+    }
+
+    void fall() {
+        top.clk = 0;
+        top.eval();
+    }
+
+    void cycle() {
+        rise();
+        fall();
+    }
+
+    void cycles(long count) {
+        for (long n = 0; n < count; ++n) {
+            cycle();
+        }
+    }
+
+    Taps taps() const {
+        Taps taps;
+        for (int k = 0; k < TAPS; ++k) {
+            std::uint32_t word = top.taps[k / 2];
+            taps[k] = static_cast<std::int16_t>((word >> (16 * (k % 2))) & 0xffff);
+        }
+        return taps;
+    }
+
+    // Histories grow with every rise; the bench keeps only what it needs
+    void forget() {
+        t_seen.clear();
+        y1_seen.clear();
+        y2_seen.clear();
+    }
+};
+
+// -----------------------------------------------------------------------------
+// Exact W
+// -----------------------------------------------------------------------------
+// With the input on zero, h[j] = E[b[n] t[n-j]] for each bit. The taps that
+// leave least t in D = z^-1 Y1 + W Y2 solve, in least squares over the lags,
+// h_y1(j - 1) + sum_k w_k h_y2(j - k) = 0.
+std::vector<double> response(const std::vector<int> &bits, const std::vector<int> &t, long first,
+                             long last) {
+    std::vector<double> h(RESPONSE, 0.0);
+    for (long n = first; n < last; ++n) {
+        for (int j = 0; j < RESPONSE && j <= n; ++j) {
+            h[j] += bits[n] * t[n - j];
+        }
+    }
+    for (double &value : h) {
+        value /= static_cast<double>(last - first);
+    }
+    return h;
+}
+
+std::vector<double> exact_w(const std::vector<double> &h1, const std::vector<double> &h2) {
+    double a[TAPS][TAPS + 1] = {};
+    for (int j = 0; j < RESPONSE; ++j) {
+        double target = j > 0 ? -h1[j - 1] : 0.0;
+        for (int k = 0; k < TAPS; ++k) {
+            double xk = j >= k ? h2[j - k] : 0.0;
+            for (int m = 0; m < TAPS; ++m) {
+                a[k][m] += xk * (j >= m ? h2[j - m] : 0.0);
+            }
+            a[k][TAPS] += xk * target;
+        }
+    }
+    for (int col = 0; col < TAPS; ++col) {
+        int pivot = col;
+        for (int row = col + 1; row < TAPS; ++row) {
+            if (std::fabs(a[row][col]) > std::fabs(a[pivot][col])) {
+                pivot = row;
+            }
+        }
+        for (int m = 0; m <= TAPS; ++m) {
+            std::swap(a[col][m], a[pivot][m]);
+        }
+        if (std::fabs(a[col][col]) < 1e-12) {
+            stop("the response of y2 to t is singular");
+        }
+        for (int row = 0; row < TAPS; ++row) {
+            if (row != col) {
+                double factor = a[row][col] / a[col][col];
+                for (int m = col; m <= TAPS; ++m) {
+                    a[row][m] -= factor * a[col][m];
+                }
+            }
+        }
+    }
+    std::vector<double> w(TAPS);
+    for (int k = 0; k < TAPS; ++k) {
+        w[k] = a[k][TAPS] / a[k][k];
+    }
+    return w;
+}
+
+// t left in D at lag j, h_D(j), for the given taps
+std::vector<double> residual(const std::vector<double> &h1, const std::vector<double> &h2,
+                             const Taps &taps) {
+    std::vector<double> r(RESPONSE, 0.0);
+    for (int j = 1; j < RESPONSE; ++j) {
+        r[j] = h1[j - 1];
+        for (int k = 0; k < TAPS && k <= j; ++k) {
+            r[j] += taps[k] / ONE * h2[j - k];
+        }
+    }
+    return r;
+}
+
+// Largest low-passed t left in D over the taps' lags, in LSB. This is what
+// each tap's correlation drives to zero, with the binomial centred on the lag.
+double low_passed_residual(const std::vector<double> &r) {
+    std::vector<double> binomial(LOW_PASS_ORDER + 1, 1.0);
+    for (int i = 1; i <= LOW_PASS_ORDER; ++i) {
+        binomial[i] = binomial[i - 1] * (LOW_PASS_ORDER - i + 1) / i;
+    }
+    double worst = 0.0;
+    for (int k = 0; k < TAPS; ++k) {
+        double sum = 0.0;
+        for (int i = 0; i <= LOW_PASS_ORDER; ++i) {
+            int j = D_LAG + k + LOW_PASS_ORDER / 2 - i;
+            if (j >= 0 && j < RESPONSE) {
+                sum += binomial[i] * r[j] / std::ldexp(1.0, LOW_PASS_ORDER);
+            }
+        }
+        worst = std::max(worst, std::fabs(sum) * ONE);
+    }
+    return worst;
+}
+
+// -----------------------------------------------------------------------------
+// Steps
+// -----------------------------------------------------------------------------
+// Rises after pd falls, or after reset ends, until ready is high
+int rises_to_ready(Bench &bench) {
+    for (int count = 1; count <= 200; ++count) {
+        bench.cycle();
+        if (bench.top.ready) {
+            return count;
+        }
+    }
+    return -1;
+}
+
+struct Freeze {
+    bool async_ok = true;   // adapt and ready low as soon as pd rises
+    bool held = true;       // taps, mu_shift and t_en unchanged up to HOLD_RISES
+    int  ready_rise = -1;
+    std::string detail;
+};
+
+// pd rises 3 ns after a rise. A pulse of zero periods falls 3 ns later, before
+// the next fall; a longer one falls with the clock low after that many rises.
+Freeze pd_pulse(Bench &bench, int periods) {
+    Freeze freeze;
+    bench.rise();
+    Taps before = bench.taps();
+    int mu = bench.top.mu_shift;
+    int t_en = bench.top.t_en;
+
+    bench.top.pd = 1;
+    bench.eval();
+    if (bench.top.adapt || bench.top.ready) {
+        freeze.async_ok = false;
+    }
+    if (periods == 0) {
+        bench.top.pd = 0;
+        bench.eval();
+        bench.fall();
+    } else {
+        bench.fall();
+        for (int n = 0; n < periods; ++n) {
+            bench.cycle();
+        }
+        bench.top.pd = 0;
+        bench.eval();
+    }
+
+    for (int count = 1; count <= HOLD_RISES; ++count) {
+        bool adapting = bench.top.adapt;
+        bench.cycle();
+        if (bench.top.ready && freeze.ready_rise < 0) {
+            freeze.ready_rise = count;
+        }
+        if (adapting || bench.taps() != before || bench.top.mu_shift != mu
+            || bench.top.t_en != t_en) {
+            if (freeze.held) {
+                freeze.detail = "at rise " + std::to_string(count) + " after pd fell, taps "
+                                + taps_text(bench.taps()) + " against " + taps_text(before)
+                                + ", mu_shift " + std::to_string(bench.top.mu_shift) + " against "
+                                + std::to_string(mu);
+            }
+            freeze.held = false;
+        }
+    }
+    return freeze;
+}
+
+void report_freeze(const std::string &name, const Freeze &freeze) {
+    report(name + "_holds", freeze.held, freeze.detail);
+    report(name + "_at_once", freeze.async_ok, "adapt or ready still high as pd rose");
+    report(name + "_ready", freeze.ready_rise == READY_RISES,
+           "ready at rise " + std::to_string(freeze.ready_rise) + " after pd fell, expected "
+               + std::to_string(READY_RISES));
+}
+
+// Runs until the calibration has ended, at most limit rises
+bool run_to_end(Bench &bench, long limit) {
+    for (long n = 0; n < limit; ++n) {
+        bench.cycle();
+        if (!bench.top.t_en && !bench.top.adapt) {
+            return true;
+        }
+    }
+    return false;
+}
+
+} // namespace
+
+// The model reads its parameters through this at its start
+extern "C" double model_parameter(const char *name) {
+    auto found = parameters.find(name);
+    if (found == parameters.end()) {
+        stop(std::string("no model parameter ") + name);
+    }
+    return found->second;
+}
+
+// -----------------------------------------------------------------------------
+// Cases
+// -----------------------------------------------------------------------------
+int main(int argc, char **argv) {
+    if (argc < 2) {
+        stop("usage: engine_bench PARAMETERS");
+    }
+    read_parameters(argv[1]);
+    Verilated::commandArgs(argc, argv);
+    Bench bench;
+
+    // reset
+    bench.top.rst_n = 0;
+    bench.top.pd = 0;
+    bench.top.cal = 0;
+    bench.cycles(4);
+    bench.top.rst_n = 1;
+    bench.eval();
+    int count = rises_to_ready(bench);
+    report("engine_ready_after_reset", count == READY_RISES,
+           "ready at rise " + std::to_string(count) + " after reset, expected "
+               + std::to_string(READY_RISES));
+    Taps nominal = bench.taps();
+    report("engine_nominal_taps", nominal == Taps{4096, -4096, 0, 0, 0, 0, 0, 0},
+           "taps " + taps_text(nominal) + " after reset");
+
+    // calibration, interrupted early by a short and a long pd
+    bench.forget();
+    long start = bench.rises;
+    bench.top.cal = 1;
+    bench.cycles(30000);
+    report_freeze("engine_short_pd_in_calibration", pd_pulse(bench, 0));
+    bench.cycle();
+    report("engine_restart_after_short_pd", bench.top.mu_shift == 10 && bench.top.adapt,
+           "mu_shift " + std::to_string(bench.top.mu_shift) + " once the freeze ended");
+    bench.cycles(30000);
+    report_freeze("engine_long_pd_in_calibration", pd_pulse(bench, 40));
+    long restart = bench.updates;
+    bench.cycle();
+    report("engine_restart_after_long_pd", bench.top.mu_shift == 10 && bench.top.adapt,
+           "mu_shift " + std::to_string(bench.top.mu_shift) + " once the freeze ended");
+
+    bool ended = run_to_end(bench, SCHEDULE + 1000);
+    long last = bench.rises;
+    report("engine_schedule", ended && bench.updates - restart == SCHEDULE,
+           std::to_string(bench.updates - restart) + " updates after the restart, expected "
+               + std::to_string(SCHEDULE));
+
+    // convergence to the exact W, from t over the whole calibration
+    std::vector<double> h1 = response(bench.y1_seen, bench.t_seen, RESPONSE, last - start);
+    std::vector<double> h2 = response(bench.y2_seen, bench.t_seen, RESPONSE, last - start);
+    std::vector<double> w = exact_w(h1, h2);
+    Taps converged = bench.taps();
+    double worst = 0.0;
+    std::string exact_text;
+    for (int k = 0; k < TAPS; ++k) {
+        worst = std::max(worst, std::fabs(converged[k] - w[k] * ONE));
+        char text[32];
+        std::snprintf(text, sizeof text, "%s%.1f", k ? " " : "", w[k] * ONE);
+        exact_text += text;
+    }
+    report("engine_taps_converge", worst <= TAP_TOLERANCE_LSB,
+           "taps " + taps_text(converged) + " against the exact " + exact_text);
+    std::printf("figure tap_error_lsb = %.1f\n", worst);
+
+    double left = low_passed_residual(residual(h1, h2, converged));
+    char text[64];
+    std::snprintf(text, sizeof text, "%.2f LSB of low-passed t left in D", left);
+    report("engine_t_removed", left <= RESIDUAL_TOLERANCE_LSB, text);
+    std::printf("figure residual_t_lsb = %.2f\n", left);
+    bench.forget();
+
+    // operation, with pd pulses that must leave the taps alone
+    bench.top.cal = 0;
+    bench.cycles(100);
+    Taps before = bench.taps();
+    Freeze freeze = pd_pulse(bench, 0);
+    report_freeze("engine_short_pd_in_operation", freeze);
+    freeze = pd_pulse(bench, 40);
+    report_freeze("engine_long_pd_in_operation", freeze);
+    bench.cycles(200);
+    report("engine_taps_kept_in_operation", bench.taps() == before,
+           "taps " + taps_text(bench.taps()) + " against " + taps_text(before));
+
+    // ready after a long pd, the figure the datasheet gives
+    bench.rise();
+    bench.top.pd = 1;
+    bench.eval();
+    bench.fall();
+    bench.cycles(10);
+    bench.rise();
+    bench.fall();
+    bench.top.pd = 0;
+    bench.eval();
+    count = rises_to_ready(bench);
+    std::printf("figure time_to_ready_ns = %.1f\n", (count - 0.5) * PERIOD_NS);
+
+    // output word from the taps and the captured bits
+    bench.forget();
+    Taps taps = bench.taps();
+    long mismatches = 0;
+    for (long n = 0; n < 2000; ++n) {
+        bench.rise();
+        long now = static_cast<long>(bench.y1_seen.size());
+        if (now > 10) {
+            double sum = ONE * bench.y1_seen[now - 3];
+            for (int k = 0; k < TAPS; ++k) {
+                sum += taps[k] * bench.y2_seen[now - 2 - k];
+            }
+            sum = std::min(32767.0, std::max(-32768.0, sum));
+            if (static_cast<std::int16_t>(bench.top.word) != static_cast<int>(sum)) {
+                ++mismatches;
+            }
+        }
+        bench.fall();
+    }
+    report("engine_word", mismatches == 0,
+           std::to_string(mismatches) + " of 1990 words differ from z^-1 Y1 + W Y2");
+
+    // a calibration that cal abandons leaves the taps it found
+    before = bench.taps();
+    bench.top.cal = 1;
+    bench.cycles(20000);
+    bench.top.cal = 0;
+    bench.cycles(100);
+    report("engine_abandon_keeps_taps", bench.taps() == before,
+           "taps " + taps_text(bench.taps()) + " against " + taps_text(before));
+
+    std::printf("done engine_bench\n");
+    return 0;
+}
