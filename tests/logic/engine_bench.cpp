@@ -333,6 +333,56 @@ bool run_to_end(Bench &bench, long limit) {
     return false;
 }
 
+// The bench drives y1 with the t that comparator 1 read ALIGN_TAP + D_LAG - 1
+// rises earlier, so that t reaches D at the lag of tap ALIGN_TAP, and y2 with
+// bits of its own. Nothing in y2 can cancel that t, so the taps drift, each
+// as the binomial weight of its lag: largest on ALIGN_TAP and equal on its two
+// neighbours. They drift upwards: y2 carries t with the sign opposite to y1's
+// (the model's h_y2(2) is about -0.48), so raising a tap takes t out of D.
+constexpr int  ALIGN_TAP     = 3;
+constexpr long ALIGN_UPDATES = 4000;
+
+void report_alignment(Bench &bench) {
+    bench.top.cal = 1;
+    std::vector<int> t_read;
+    std::uint32_t state = 12345;
+    Taps first = bench.taps();
+    long updates = bench.updates;
+    bench.top.drive = 1;
+    for (long n = 0; n < 200000 && bench.updates - updates < ALIGN_UPDATES; ++n) {
+        long back = ALIGN_TAP + D_LAG - 1;
+        long now = static_cast<long>(t_read.size());
+        bench.top.y1_drive = now >= back ? t_read[now - back] > 0 : 0;
+        state = state * 1664525u + 1013904223u;
+        bench.top.y2_drive = state >> 31;
+        bench.eval();
+        t_read.push_back(bench.top.t ? 1 : -1);
+        bench.cycle();
+    }
+    bench.top.drive = 0;
+    bench.top.cal = 0;
+    bench.cycles(100);
+
+    Taps last = bench.taps();
+    std::array<int, TAPS> drift;
+    int largest = 0;
+    for (int k = 0; k < TAPS; ++k) {
+        drift[k] = last[k] - first[k];
+        if (std::abs(drift[k]) > std::abs(drift[largest])) {
+            largest = k;
+        }
+    }
+    double balance = static_cast<double>(std::abs(drift[ALIGN_TAP - 1]))
+                     / std::max(1, std::abs(drift[ALIGN_TAP + 1]));
+    std::string detail = "drifts";
+    for (int value : drift) {
+        detail += " " + std::to_string(value);
+    }
+    report("engine_tap_alignment", largest == ALIGN_TAP && balance > 0.8 && balance < 1.25,
+           detail + ", largest on tap " + std::to_string(largest));
+    report("engine_tap_sign", drift[ALIGN_TAP] > 0, detail);
+}
+
 } // namespace
 
 // The model reads its parameters through this at its start
@@ -359,6 +409,7 @@ int main(int argc, char **argv) {
     bench.top.rst_n = 0;
     bench.top.pd = 0;
     bench.top.cal = 0;
+    bench.top.drive = 0;
     bench.cycles(4);
     bench.top.rst_n = 1;
     bench.eval();
@@ -471,6 +522,9 @@ int main(int argc, char **argv) {
     bench.cycles(100);
     report("engine_abandon_keeps_taps", bench.taps() == before,
            "taps " + taps_text(bench.taps()) + " against " + taps_text(before));
+
+    // tap alignment and sign, with t put into D through y1 alone
+    report_alignment(bench);
 
     std::printf("done engine_bench\n");
     return 0;

@@ -7,6 +7,9 @@ module engine_top (
     input  logic             rst_n,
     input  logic             pd,
     input  logic             cal,
+    input  logic             drive,
+    input  logic             y1_drive,
+    input  logic             y2_drive,
     output logic             y1,
     output logic             y2,
     output logic             t,
@@ -19,7 +22,9 @@ module engine_top (
 );
 
     // Input held on vcm, as in calibration
-    real vin;
+    real  vin;
+    logic y1_model;
+    logic y2_model;
 
     assign vin = 0.0;
 
@@ -28,9 +33,13 @@ module engine_top (
         .vin  (vin),
         .t    (t),
         .t_en (t_en),
-        .y1   (y1),
-        .y2   (y2)
+        .y1   (y1_model),
+        .y2   (y2_model)
     );
+
+    // The bench may drive the bits itself
+    assign y1 = drive ? y1_drive : y1_model;
+    assign y2 = drive ? y2_drive : y2_model;
 
     lms_engine engine (
         .clk   (clk),
