@@ -359,11 +359,8 @@ void report_alignment(Bench &bench) {
         t_read.push_back(bench.top.t ? 1 : -1);
         bench.cycle();
     }
-    bench.top.drive = 0;
-    bench.top.cal = 0;
-    bench.cycles(100);
-
     Taps last = bench.taps();
+
     std::array<int, TAPS> drift;
     int largest = 0;
     for (int k = 0; k < TAPS; ++k) {
