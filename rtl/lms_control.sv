@@ -35,6 +35,10 @@ module lms_control #(
     // -------------------------------------------------------------------------
     // pd clears the release chain at once, so a pulse shorter than a clock
     // period still freezes the taps; only the release is synchronised.
+    // hold_n is gated from two asynchronous inputs that can only clear, so a
+    // glitch on it freezes and nothing more. adapt falls with it; a pd edge
+    // inside the taps' setup window can leave that period's update half
+    // applied, which matters only in a calibration, and that restarts.
     logic                   hold_n;
     logic [SYNC_STAGES-1:0] release_sync;
     logic                   released;
