@@ -269,6 +269,8 @@ struct Freeze {
 
 // pd rises 3 ns after a rise. A pulse of zero periods falls 3 ns later, before
 // the next fall; a longer one falls with the clock low after that many rises.
+// Up to HOLD_RISES rises after pd falls, the values just before each rise must
+// be those at pd, with adapt low, and the taps must still be so after them.
 Freeze pd_pulse(Bench &bench, int periods) {
     Freeze freeze;
     bench.rise();
@@ -294,21 +296,23 @@ Freeze pd_pulse(Bench &bench, int periods) {
         bench.eval();
     }
 
-    for (int count = 1; count <= HOLD_RISES; ++count) {
-        bool adapting = bench.top.adapt;
+    for (int count = 1; count <= HOLD_RISES + 1; ++count) {
+        bool moved = bench.top.adapt || bench.top.mu_shift != mu || bench.top.t_en != t_en;
+        if (bench.taps() != before || (count <= HOLD_RISES && moved)) {
+            if (freeze.held) {
+                freeze.detail = "before rise " + std::to_string(count) + " after pd fell, taps "
+                                + taps_text(bench.taps()) + " against " + taps_text(before)
+                                + ", mu_shift " + std::to_string(bench.top.mu_shift) + " against "
+                                + std::to_string(mu) + ", adapt " + std::to_string(bench.top.adapt);
+            }
+            freeze.held = false;
+        }
+        if (count > HOLD_RISES) {
+            break;
+        }
         bench.cycle();
         if (bench.top.ready && freeze.ready_rise < 0) {
             freeze.ready_rise = count;
-        }
-        if (adapting || bench.taps() != before || bench.top.mu_shift != mu
-            || bench.top.t_en != t_en) {
-            if (freeze.held) {
-                freeze.detail = "at rise " + std::to_string(count) + " after pd fell, taps "
-                                + taps_text(bench.taps()) + " against " + taps_text(before)
-                                + ", mu_shift " + std::to_string(bench.top.mu_shift) + " against "
-                                + std::to_string(mu);
-            }
-            freeze.held = false;
         }
     }
     return freeze;
@@ -422,7 +426,9 @@ int main(int argc, char **argv) {
     bench.forget();
     long start = bench.rises;
     bench.top.cal = 1;
-    bench.cycles(30000);
+    bench.cycles(400000);
+    report("engine_second_level", bench.top.mu_shift == 11,
+           "mu_shift " + std::to_string(bench.top.mu_shift) + " after 400000 periods");
     report_freeze("engine_short_pd_in_calibration", pd_pulse(bench, 0));
     bench.cycle();
     report("engine_restart_after_short_pd", bench.top.mu_shift == 10 && bench.top.adapt,
