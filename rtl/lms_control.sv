@@ -3,7 +3,7 @@
 // =============================================================================
 
 module lms_control #(
-    parameter int LEVEL_CYCLES = 381_300
+    parameter int LEVEL_CYCLES = 381_297
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,7 +16,8 @@ module lms_control #(
     output logic       restore
 );
 
-    // Eleven levels of LEVEL_CYCLES, mu = 2^-10 to 2^-20, fill 2^22 cycles
+    // Eleven levels of LEVEL_CYCLES updates, mu = 2^-10 to 2^-20, after 35
+    // periods of synchroniser and settling: 2^22 periods from cal, less two
     localparam logic [4:0] MU_FIRST    = 5'd10;
     localparam logic [4:0] MU_LAST     = 5'd20;
     localparam int         STEP_WIDTH  = $clog2(LEVEL_CYCLES);

@@ -13,6 +13,11 @@ module control_bench;
     localparam int  READY_RISES  = 20;
     localparam int  HOLD_RISES   = 34;
 
+    // Rises after cal before the first update: two to synchronise cal, one to start
+    // and 32 of settling. With 381297 updates a level the last one falls 2^22
+    // less two rises after cal rises.
+    localparam int  CAL_OVERHEAD = 35;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       pd = 1'b0;
@@ -54,6 +59,8 @@ module control_bench;
     // quiet counts the rises since pd was last high. Up to HOLD_RISES of them
     // adapt must stay low and mu_shift and t_en must keep their value at pd.
     int         quiet = 1000;
+    int         rise_count = 0;
+    int         last_update = 0;
     int         hold_errors = 0;
     int         updates[0:31];
     int         restores = 0;
@@ -75,6 +82,7 @@ module control_bench;
     end
 
     always @(posedge clk) begin
+        rise_count++;
         quiet = pd ? 0 : quiet + 1;
         if (quiet <= HOLD_RISES && rst_n) begin
             if (adapt !== 1'b0 || mu_shift !== held_mu || t_en !== held_t_en) begin
@@ -83,6 +91,7 @@ module control_bench;
         end
         if (adapt === 1'b1) begin
             updates[mu_shift]++;
+            last_update = rise_count;
         end
         if (restore === 1'b1) begin
             restore_rises++;
@@ -186,6 +195,7 @@ module control_bench;
     // -------------------------------------------------------------------------
     int    count;
     time   fall_time;
+    int    start_rise;
     time   ready_time;
 
     initial begin
@@ -230,8 +240,13 @@ module control_bench;
         clear_updates;
         restores = 0;
         #1000 cal = 1'b1;
+        start_rise = rise_count;
         wait_finish;
         report_schedule("control_schedule");
+        report("control_calibration_length",
+            last_update - start_rise == CAL_OVERHEAD + LEVELS * LEVEL_CYCLES,
+            $sformatf("last update at rise %0d after cal rose, expected %0d",
+                last_update - start_rise, CAL_OVERHEAD + LEVELS * LEVEL_CYCLES));
         report("control_no_restore_at_end", restores == 0,
             $sformatf("%0d restore pulses", restores));
         clear_updates;

@@ -23,7 +23,7 @@ constexpr double ONE          = 4096.0;
 constexpr double PERIOD_NS    = 12.5;
 constexpr int    READY_RISES  = 20;
 constexpr int    HOLD_RISES   = 34;
-constexpr long   LEVEL_CYCLES = 381300;
+constexpr long   LEVEL_CYCLES = 381297;
 constexpr long   SCHEDULE     = 11 * LEVEL_CYCLES;
 constexpr int    RESPONSE     = 40;
 
