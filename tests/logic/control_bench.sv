@@ -13,9 +13,9 @@ module control_bench;
     localparam int  READY_RISES  = 20;
     localparam int  HOLD_RISES   = 34;
 
-    // Rises after cal before the first update: two to synchronise cal, one to start
-    // and 32 of settling. With 381297 updates a level the last one falls 2^22
-    // less two rises after cal rises.
+    // Rises after cal before the first update: two to synchronise cal, one
+    // to start and 32 of settling. With 381297 updates a level the last one
+    // comes 2^22 less two rises after cal rises.
     localparam int  CAL_OVERHEAD = 35;
 
     logic       clk = 1'b0;
