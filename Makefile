@@ -99,6 +99,10 @@ check: all tests signoff
 modulator: netlists
 	signoff sim signoff/modulator.toml modulator --corner typ
 
+# The model at the corners of the OTA gain windows, three seeds each, outside CI
+windows: netlists model pex
+	tclsh scripts/windows.tcl
+
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists
 	tclsh scripts/crossings.tcl

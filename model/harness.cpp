@@ -129,33 +129,24 @@ int first_lag(const std::vector<double> &h) {
     return -1;
 }
 
-// Least squares on the t left in D, H_D(w) = e^-jw H_y1(w) + W(w) H_y2(w),
-// at 512 frequencies from 0 to half the clock. Bins out of band weigh 1e-4,
-// which only picks one W among those that agree in band.
-std::vector<double> exact_taps(const Response &r, double band) {
-    constexpr int POINTS = 512;
+// The taps where the engine's update stops: for each tap k the low-passed D
+// holds no t delayed by the engine's lag, sum_j C(8, j) h_D(5 + k - j) = 0,
+// with h_D(i) = h_y1(i - 1) + sum_m w_m h_y2(i - m) over decisions. The
+// binomial order 8 and the offset 5 (LAG + 1 + ORDER + ORDER/2 less the 10
+// edges from a decision to the filter's oldest term) are rtl/lms_engine.sv's.
+std::vector<double> exact_taps(const Response &r) {
+    constexpr int ORDER = 8;
+    constexpr int OFFSET = 5;
+    double binomial[ORDER + 1] = {1, 8, 28, 56, 70, 56, 28, 8, 1};
+    auto at = [](const std::vector<double> &h, int i) { return i >= 0 && i < RESPONSE ? h[i] : 0.0; };
     double a[TAPS][TAPS + 1] = {};
-    for (int m = 0; m < POINTS; ++m) {
-        double omega = M_PI * m / (POINTS - 1);
-        double weight = omega <= M_PI * band ? 1.0 : 1e-4;
-        double y1_re = 0.0, y1_im = 0.0, y2_re[TAPS] = {}, y2_im[TAPS] = {};
-        for (int j = 0; j < RESPONSE; ++j) {
-            if (j + 1 < RESPONSE) {
-                y1_re += r.y1[j] * std::cos(omega * (j + 1));
-                y1_im -= r.y1[j] * std::sin(omega * (j + 1));
+    for (int k = 0; k < TAPS; ++k) {
+        for (int j = 0; j <= ORDER; ++j) {
+            int i = OFFSET + k - j;
+            for (int m = 0; m < TAPS; ++m) {
+                a[k][m] += binomial[j] * at(r.y2, i - m);
             }
-            for (int k = 0; k < TAPS; ++k) {
-                if (j + k < RESPONSE + TAPS) {
-                    y2_re[k] += r.y2[j] * std::cos(omega * (j + k));
-                    y2_im[k] -= r.y2[j] * std::sin(omega * (j + k));
-                }
-            }
-        }
-        for (int k = 0; k < TAPS; ++k) {
-            for (int n = 0; n < TAPS; ++n) {
-                a[k][n] += weight * (y2_re[k] * y2_re[n] + y2_im[k] * y2_im[n]);
-            }
-            a[k][TAPS] -= weight * (y2_re[k] * y1_re + y2_im[k] * y1_im);
+            a[k][TAPS] -= binomial[j] * at(r.y1, i - 1);
         }
     }
     for (int col = 0; col < TAPS; ++col) {
@@ -208,7 +199,7 @@ Response measure_response(Bench &bench, int cycles) {
     }
     r.lag_y2 = first_lag(r.y2);
     r.lag_word = first_lag(r.word);
-    r.exact = exact_taps(r, 1.0 / 32.0);
+    r.exact = exact_taps(r);
     return r;
 }
 

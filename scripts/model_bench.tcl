@@ -224,11 +224,15 @@ proc model::cap_area {} {
     if {![regexp -line {^\.lib\s+(\S+cornerCAP\.lib)\s+(\S+)} $header -> library section]} {
         error "the header names no capacitor corner"
     }
-    set text [read_text $library library]
-    if {![regexp "\\.LIB $section\\s.*?cap_carea\\s*=\\s*(\[^\\n\]+)" $text -> expression]} {
-        error "$library has no cap_carea in $section"
+    set inside 0
+    foreach line [split [read_text $library library] "\n"] {
+        if {[regexp -nocase {^\.lib\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $section}]
+        } elseif {$inside && [regexp {^\.param\s+cap_carea\s*=\s*(\S+)} $line -> expression]} {
+            return [expr [string map {E e} $expression]]
+        }
     }
-    return [expr [string map {E e} [string trim $expression]]]
+    error "$library has no cap_carea in $section"
 }
 
 # Phase length of the integrator record: phi2 up through half supply to down
@@ -293,12 +297,17 @@ proc model::block_parameters {folder} {
         error [format "the rppd check makes %.3g of its 4kTR noise, so .noise misses the OTA1 load" $rppd_ratio]
     }
 
-    # capacitor ratios, both sides averaged
+    # capacitor ratios, both sides averaged. The extracted wiring from the Cs1
+    # plate that joins the summing node in phi2 to the output on the same side
+    # adds to Cf1 in that phase.
     set carea [cap_area]
     set array1 [capacitors $::env(SIGNOFF_NETLIST) cap_array1 $carea]
     set array2 [capacitors $::env(SIGNOFF_NETLIST) cap_array2 $carea]
     set cs1 [expr {([between $array1 ap bp] + [between $array1 an bn]) / 2.0}]
     set cf1 [expr {([between $array1 sp v1p] + [between $array1 sn v1n]) / 2.0}]
+    if {[dict exists $array1 {bp v1p}] && [dict exists $array1 {bn v1n}]} {
+        set cf1 [expr {$cf1 + ([between $array1 bp v1p] + [between $array1 bn v1n]) / 2.0}]
+    }
     set c2a [expr {([between $array2 b2p xap] + [between $array2 b2n xan]) / 2.0}]
     set c2b [expr {([between $array2 b2p xbp] + [between $array2 b2n xbn]) / 2.0}]
     set c2d [expr {([between $array2 b2p xdp] + [between $array2 b2n xdn]) / 2.0}]
@@ -480,7 +489,7 @@ proc model::main {} {
     }
     set taps [read_text [file join $folder model model_taps.txt] taps]
     foreach {name value} [regexp -all -inline {\S+} $taps] {
-        if {[regexp {^(lag_word|tap\d|exact\d)$} $name]} {
+        if {[regexp {^(lag_word|tap\d)$} $name]} {
             puts [format "%s = %s" $name $value]
         }
     }
