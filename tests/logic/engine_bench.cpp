@@ -27,10 +27,11 @@ constexpr long   LEVEL_CYCLES = 381297;
 constexpr long   SCHEDULE     = 11 * LEVEL_CYCLES;
 constexpr int    RESPONSE     = 40;
 
-// Largest distance of a converged tap from the exact W, and largest low-passed
-// t left in D at a tap's lag, both in LSB of 2^-12
-constexpr double TAP_TOLERANCE_LSB      = 16.0;
+// Largest in-band distance of the calibrated W from the exact W, and largest
+// low-passed t left in D at a tap's lag, both in LSB of 2^-12
+constexpr double W_TOLERANCE_LSB        = 16.0;
 constexpr double RESIDUAL_TOLERANCE_LSB = 2.0;
+constexpr int    OSR                    = 32;
 
 // The engine low-passes D with a binomial of this order before it correlates
 constexpr int LOW_PASS_ORDER = 8;
@@ -154,9 +155,11 @@ struct Bench {
 // -----------------------------------------------------------------------------
 // Exact W
 // -----------------------------------------------------------------------------
-// With the input on zero, h[j] = E[b[n] t[n-j]] for each bit. The taps that
-// leave least t in D = z^-1 Y1 + W Y2 solve, in least squares over the lags,
-// h_y1(j - 1) + sum_k w_k h_y2(j - k) = 0.
+// With the input on zero, h[j] = E[b[n] t[n-j]] for each bit, and the t left
+// in D = z^-1 Y1 + W Y2 at lag j is r(j) = h_y1(j - 1) + sum_m w_m h_y2(j - m).
+// Tap k correlates D low-passed by the binomial, centred on lag D_LAG + k.
+// The exact W, as the model bench defines it, makes each of those eight
+// low-passed correlations zero.
 std::vector<double> response(const std::vector<int> &bits, const std::vector<int> &t, long first,
                              long last) {
     std::vector<double> h(RESPONSE, 0.0);
@@ -171,16 +174,36 @@ std::vector<double> response(const std::vector<int> &bits, const std::vector<int
     return h;
 }
 
+std::vector<double> binomial() {
+    std::vector<double> weights(LOW_PASS_ORDER + 1, 1.0);
+    for (int i = 1; i <= LOW_PASS_ORDER; ++i) {
+        weights[i] = weights[i - 1] * (LOW_PASS_ORDER - i + 1) / i;
+    }
+    for (double &weight : weights) {
+        weight /= std::ldexp(1.0, LOW_PASS_ORDER);
+    }
+    return weights;
+}
+
+// Lag of D that weight i of tap k's low-pass reads
+int kernel_lag(int k, int i) {
+    return D_LAG + k + LOW_PASS_ORDER / 2 - i;
+}
+
+double at(const std::vector<double> &h, int j) {
+    return j >= 0 && j < RESPONSE ? h[j] : 0.0;
+}
+
 std::vector<double> exact_w(const std::vector<double> &h1, const std::vector<double> &h2) {
+    std::vector<double> weights = binomial();
     double a[TAPS][TAPS + 1] = {};
-    for (int j = 0; j < RESPONSE; ++j) {
-        double target = j > 0 ? -h1[j - 1] : 0.0;
-        for (int k = 0; k < TAPS; ++k) {
-            double xk = j >= k ? h2[j - k] : 0.0;
+    for (int k = 0; k < TAPS; ++k) {
+        for (int i = 0; i <= LOW_PASS_ORDER; ++i) {
+            int j = kernel_lag(k, i);
             for (int m = 0; m < TAPS; ++m) {
-                a[k][m] += xk * (j >= m ? h2[j - m] : 0.0);
+                a[k][m] += weights[i] * at(h2, j - m);
             }
-            a[k][TAPS] += xk * target;
+            a[k][TAPS] -= weights[i] * at(h1, j - 1);
         }
     }
     for (int col = 0; col < TAPS; ++col) {
@@ -212,36 +235,41 @@ std::vector<double> exact_w(const std::vector<double> &h1, const std::vector<dou
     return w;
 }
 
-// t left in D at lag j, h_D(j), for the given taps
-std::vector<double> residual(const std::vector<double> &h1, const std::vector<double> &h2,
-                             const Taps &taps) {
-    std::vector<double> r(RESPONSE, 0.0);
-    for (int j = 1; j < RESPONSE; ++j) {
-        r[j] = h1[j - 1];
-        for (int k = 0; k < TAPS && k <= j; ++k) {
-            r[j] += taps[k] / ONE * h2[j - k];
-        }
-    }
-    return r;
-}
-
-// Largest low-passed t left in D over the taps' lags, in LSB. This is what
-// each tap's correlation drives to zero, with the binomial centred on the lag.
-double low_passed_residual(const std::vector<double> &r) {
-    std::vector<double> binomial(LOW_PASS_ORDER + 1, 1.0);
-    for (int i = 1; i <= LOW_PASS_ORDER; ++i) {
-        binomial[i] = binomial[i - 1] * (LOW_PASS_ORDER - i + 1) / i;
-    }
+// Largest low-passed t left in D over the taps' lags, in LSB
+double low_passed_residual(const std::vector<double> &h1, const std::vector<double> &h2,
+                           const Taps &taps) {
+    std::vector<double> weights = binomial();
     double worst = 0.0;
     for (int k = 0; k < TAPS; ++k) {
         double sum = 0.0;
         for (int i = 0; i <= LOW_PASS_ORDER; ++i) {
-            int j = D_LAG + k + LOW_PASS_ORDER / 2 - i;
-            if (j >= 0 && j < RESPONSE) {
-                sum += binomial[i] * r[j] / std::ldexp(1.0, LOW_PASS_ORDER);
+            int j = kernel_lag(k, i);
+            double r = at(h1, j - 1);
+            for (int m = 0; m < TAPS; ++m) {
+                r += taps[m] / ONE * at(h2, j - m);
             }
+            sum += weights[i] * r;
         }
         worst = std::max(worst, std::fabs(sum) * ONE);
+    }
+    return worst;
+}
+
+// Largest |W(e^jw) - exact| over the band, 0 to fs / (2 OSR), in LSB. The
+// binomial has its zeros at fs/2, so the taps' alternating part is barely
+// corrected and only the band is compared.
+double in_band_distance(const Taps &taps, const std::vector<double> &w) {
+    constexpr int POINTS = 64;
+    double worst = 0.0;
+    for (int n = 0; n <= POINTS; ++n) {
+        double omega = M_PI / OSR * n / POINTS;
+        double real = 0.0, imaginary = 0.0;
+        for (int k = 0; k < TAPS; ++k) {
+            double difference = taps[k] - w[k] * ONE;
+            real += difference * std::cos(omega * k);
+            imaginary -= difference * std::sin(omega * k);
+        }
+        worst = std::max(worst, std::hypot(real, imaginary));
     }
     return worst;
 }
@@ -451,20 +479,20 @@ int main(int argc, char **argv) {
     std::vector<double> h2 = response(bench.y2_seen, bench.t_seen, RESPONSE, last - start);
     std::vector<double> w = exact_w(h1, h2);
     Taps converged = bench.taps();
-    double worst = 0.0;
+    double distance = in_band_distance(converged, w);
     std::string exact_text;
     for (int k = 0; k < TAPS; ++k) {
-        worst = std::max(worst, std::fabs(converged[k] - w[k] * ONE));
         char text[32];
         std::snprintf(text, sizeof text, "%s%.1f", k ? " " : "", w[k] * ONE);
         exact_text += text;
     }
-    report("engine_taps_converge", worst <= TAP_TOLERANCE_LSB,
-           "taps " + taps_text(converged) + " against the exact " + exact_text);
-    std::printf("figure tap_error_lsb = %.1f\n", worst);
+    char text[96];
+    std::snprintf(text, sizeof text, "%.1f LSB from the exact W in band, taps ", distance);
+    report("engine_taps_converge", distance <= W_TOLERANCE_LSB,
+           text + taps_text(converged) + " against " + exact_text);
+    std::printf("figure w_error_lsb = %.1f\n", distance);
 
-    double left = low_passed_residual(residual(h1, h2, converged));
-    char text[64];
+    double left = low_passed_residual(h1, h2, converged);
     std::snprintf(text, sizeof text, "%.2f LSB of low-passed t left in D", left);
     report("engine_t_removed", left <= RESIDUAL_TOLERANCE_LSB, text);
     std::printf("figure residual_t_lsb = %.2f\n", left);
