@@ -29,7 +29,7 @@ constexpr int    RESPONSE     = 40;
 
 // Largest in-band distance of the calibrated W from the exact W, and largest
 // low-passed t left in D at a tap's lag, both in LSB of 2^-12
-constexpr double W_TOLERANCE_LSB        = 16.0;
+constexpr double W_TOLERANCE_LSB        = 8.0;
 constexpr double RESIDUAL_TOLERANCE_LSB = 2.0;
 constexpr int    OSR                    = 32;
 
