@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl layout pex check tests signoff modulator crossings clean FORCE
+.PHONY: all netlists rtl logic model layout pex check tests signoff modulator crossings windows clean FORCE
 
-all: netlists rtl layout pex
+all: netlists rtl model layout pex
 
 # -----------------------------------------------------------------------------
 # Leaf netlists, rebuilt from the schematics on every call
@@ -62,10 +62,33 @@ pex: layout $(LAYOUT_CELLS:%=build/xschem/%.spice)
 # -----------------------------------------------------------------------------
 # Logic
 # -----------------------------------------------------------------------------
+RTL := rtl/lms_control.sv rtl/lms_engine.sv
+
 rtl:
-	verilator --lint-only -Wall --top-module lms_engine rtl/lms_control.sv rtl/lms_engine.sv
+	verilator --lint-only -Wall --top-module lms_engine rtl/waivers.vlt $(RTL)
+	yosys -q -p 'read_slang --top lms_engine $(RTL)'
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp rtl/lms_control.sv rtl/lms_engine.sv
+	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp $(RTL)
+
+# Logic bench and reset test, as the logic bench of signoff runs them
+logic: rtl
+	tclsh scripts/logic.tcl
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+# The model with the calibrating and the nominal engine, for the model and
+# agreement benches. Built portable: gcc miscompiles under -march=native.
+MODEL_SOURCES := model/mash_model.sv model/bench_control.sv rtl/lms_engine.sv model/model_top.sv
+
+model: build/model/harness
+
+build/model/harness: $(MODEL_SOURCES) model/harness.cpp
+	@mkdir -p build/model
+	verilator --cc --exe --build -O3 -Wall -Wno-DECLFILENAME -Wno-REALCVT \
+	  --top-module model_top --Mdir build/model/obj -CFLAGS "-O2 -std=c++17" \
+	  -o ../harness $(MODEL_SOURCES) model/harness.cpp >build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Checks
@@ -82,6 +105,10 @@ check: all tests signoff
 
 modulator: netlists
 	signoff sim signoff/modulator.toml modulator --corner typ
+
+# The model at the corners of the OTA gain windows, three seeds each, outside CI
+windows: netlists model pex
+	tclsh scripts/windows.tcl
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists
