@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl layout pex check tests signoff modulator crossings clean FORCE
+.PHONY: all netlists rtl flow layout pex check tests signoff modulator crossings clean FORCE
 
 all: netlists rtl layout pex
 
@@ -66,6 +66,10 @@ rtl:
 	verilator --lint-only -Wall --top-module lms_engine rtl/lms_control.sv rtl/lms_engine.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp rtl/lms_control.sv rtl/lms_engine.sv
+
+# The stock OpenROAD flow of the engine, in build/flow
+flow:
+	bash flow/run.sh
 
 # -----------------------------------------------------------------------------
 # Checks
