@@ -31,6 +31,8 @@ if ! (cd "$work" && FLOW_HOME=$flow_home make -f "$flow_home/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" RTL_DIR="$rtl_dir" WORK_HOME="$work" NUM_CORES=2 \
         "$work/logs/$design/6_report.log") >"$run_dir/flow.log" 2>&1; then
     tail -n 30 "$run_dir/flow.log"
+    step_log=$(ls -t "$work/logs/$design"/*.log 2>/dev/null | head -n 1 || true)
+    [ -z "$step_log" ] || tail -n 20 "$step_log"
     echo "flow: the OpenROAD flow failed; see $run_dir/flow.log"
     exit 1
 fi
