@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl logic model layout pex check tests signoff modulator crossings windows clean FORCE
+.PHONY: all netlists rtl logic model flow layout pex check tests signoff modulator crossings windows clean FORCE
 
 all: netlists rtl model layout pex
 
@@ -89,6 +89,10 @@ build/model/harness: $(MODEL_SOURCES) model/harness.cpp
 	  --top-module model_top --Mdir build/model/obj -CFLAGS "-O2 -std=c++17" \
 	  -o ../harness $(MODEL_SOURCES) model/harness.cpp >build/model/verilator.log 2>&1 \
 	  || { cat build/model/verilator.log; exit 1; }
+
+# The stock OpenROAD flow of the engine, in build/flow
+flow:
+	bash flow/run.sh
 
 # -----------------------------------------------------------------------------
 # Checks
