@@ -31,8 +31,8 @@ export SETUP_SLACK_MARGIN = 0.10
 # -----------------------------------------------------------------------------
 # Floorplan and placement
 # -----------------------------------------------------------------------------
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.40
 export CORE_MARGIN      = 4
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 export PDN_TCL          = $(FLOW_DIR)/pdn.tcl

@@ -19,5 +19,5 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
 
 add_pdn_stripe  -grid {grid} -layer {Metal1}    -width {0.44} -pitch {7.56} -offset {0} -followpins
-add_pdn_stripe  -grid {grid} -layer {TopMetal1} -width {2.20} -pitch {37.8} -offset {13.6}
+add_pdn_stripe  -grid {grid} -layer {TopMetal1} -width {2.20} -pitch {75.6} -offset {13.6}
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
