@@ -235,6 +235,27 @@ proc model::cap_area {} {
     error "$library has no cap_carea in $section"
 }
 
+# Capacitor ratios of both stages from the cells netlist, both sides
+# averaged. The extracted wiring from the Cs1 plate that joins the summing
+# node in phi2 to the output on the same side adds to Cf1 in that phase.
+proc model::ratios {netlist} {
+    set carea [cap_area]
+    set array1 [capacitors $netlist cap_array1 $carea]
+    set array2 [capacitors $netlist cap_array2 $carea]
+    set cs1 [expr {([between $array1 ap bp] + [between $array1 an bn]) / 2.0}]
+    set cf1 [expr {([between $array1 sp v1p] + [between $array1 sn v1n]) / 2.0}]
+    if {[dict exists $array1 {bp v1p}] && [dict exists $array1 {bn v1n}]} {
+        set cf1 [expr {$cf1 + ([between $array1 bp v1p] + [between $array1 bn v1n]) / 2.0}]
+    }
+    set c2a [expr {([between $array2 b2p xap] + [between $array2 b2n xan]) / 2.0}]
+    set c2b [expr {([between $array2 b2p xbp] + [between $array2 b2n xbn]) / 2.0}]
+    set c2d [expr {([between $array2 b2p xdp] + [between $array2 b2n xdn]) / 2.0}]
+    set cf2 [expr {([between $array2 s2p v2p] + [between $array2 s2n v2n]) / 2.0}]
+    return [dict create cs1 $cs1 cf1 $cf1 c2a $c2a c2b $c2b c2d $c2d cf2 $cf2 \
+        r1 [expr {$cs1 / $cf1}] r2a [expr {$c2a / $cf2}] r2b [expr {$c2b / $cf2}] \
+        r2d [expr {$c2d / $cf2}]]
+}
+
 # Phase length of the integrator record: phi2 up through half supply to down
 # through 0.9 supply, as settle_post.tcl reads it
 proc model::phase_length {folder vdd} {
@@ -297,25 +318,8 @@ proc model::block_parameters {folder} {
         error [format "the rppd check makes %.3g of its 4kTR noise, so .noise misses the OTA1 load" $rppd_ratio]
     }
 
-    # capacitor ratios, both sides averaged. The extracted wiring from the Cs1
-    # plate that joins the summing node in phi2 to the output on the same side
-    # adds to Cf1 in that phase.
-    set carea [cap_area]
-    set array1 [capacitors $::env(SIGNOFF_NETLIST) cap_array1 $carea]
-    set array2 [capacitors $::env(SIGNOFF_NETLIST) cap_array2 $carea]
-    set cs1 [expr {([between $array1 ap bp] + [between $array1 an bn]) / 2.0}]
-    set cf1 [expr {([between $array1 sp v1p] + [between $array1 sn v1n]) / 2.0}]
-    if {[dict exists $array1 {bp v1p}] && [dict exists $array1 {bn v1n}]} {
-        set cf1 [expr {$cf1 + ([between $array1 bp v1p] + [between $array1 bn v1n]) / 2.0}]
-    }
-    set c2a [expr {([between $array2 b2p xap] + [between $array2 b2n xan]) / 2.0}]
-    set c2b [expr {([between $array2 b2p xbp] + [between $array2 b2n xbn]) / 2.0}]
-    set c2d [expr {([between $array2 b2p xdp] + [between $array2 b2n xdn]) / 2.0}]
-    set cf2 [expr {([between $array2 s2p v2p] + [between $array2 s2n v2n]) / 2.0}]
-    set r1 [expr {$cs1 / $cf1}]
-    set r2a [expr {$c2a / $cf2}]
-    set r2b [expr {$c2b / $cf2}]
-    set r2d [expr {$c2d / $cf2}]
+    set ratios [ratios $::env(SIGNOFF_NETLIST)]
+    dict with ratios {}
 
     # summing-node parasitic from the feedback factor, 1/beta = 1 + r + c
     set c1 [expr {max(0.0, 1.0 / [dict get $loop1 beta] - 1.0 - $r1)}]
@@ -498,8 +502,25 @@ proc model::main {} {
     }
 }
 
+# The capacitor ratios alone, for the ratio rows
+proc model::ratios_main {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set ratios [ratios $::env(SIGNOFF_NETLIST)]
+    foreach name {r1 r2a r2b r2d} {
+        puts [format "%s = %.6g" $name [dict get $ratios $name]]
+    }
+    foreach name {cs1 cf1 cf2} {
+        puts [format "%s_ff = %.5g" $name [expr {1e15 * [dict get $ratios $name]}]]
+    }
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {model::main} message]} {
+    set entry [expr {[lindex $argv 0] eq "ratios" ? "model::ratios_main" : "model::main"}]
+    if {[catch {$entry} message]} {
         puts stderr "model_bench: $message"
         exit 1
     }
