@@ -79,7 +79,7 @@ logic: rtl
 # -----------------------------------------------------------------------------
 # The model with the calibrating and the nominal engine, for the model and
 # agreement benches. Built portable: gcc miscompiles under -march=native.
-MODEL_SOURCES := model/mash_model.sv model/bench_control.sv rtl/lms_engine.sv model/model_top.sv
+MODEL_SOURCES := model/mash_model.sv rtl/lms_control.sv rtl/lms_engine.sv model/model_top.sv
 
 model: build/model/harness
 

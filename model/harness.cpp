@@ -78,6 +78,8 @@ struct Bench {
         top.eval();
     }
 
+    // Reset, then idle past the engine's settling count, so that cal starts
+    // the schedule at once
     void reset() {
         top.rst_n = 0;
         top.cal = 0;
@@ -85,6 +87,9 @@ struct Bench {
             cycle(0.0);
         }
         top.rst_n = 1;
+        for (int k = 0; k < 64; ++k) {
+            cycle(0.0);
+        }
     }
 };
 
@@ -288,6 +293,9 @@ int main(int argc, char **argv) {
     // Response to t, then the rest of the calibration
     int calibrate = static_cast<int>(parameter("calibrate_cycles"));
     Response response = measure_response(bench, calibrate);
+    if (bench.top.t_en) {
+        fail("the calibration had not ended when cal fell");
+    }
     bench.top.cal = 0;
 
     std::string summary = folder + "/model_taps.txt";

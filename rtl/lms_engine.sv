@@ -27,6 +27,7 @@ module lms_engine (
     // -------------------------------------------------------------------------
     logic       adapt;
     logic [4:0] mu_shift;
+    logic       restore;
 
     lms_control control (
         .clk      (clk),
@@ -36,7 +37,8 @@ module lms_engine (
         .t_en     (t_en),
         .adapt    (adapt),
         .mu_shift (mu_shift),
-        .ready    (ready)
+        .ready    (ready),
+        .restore  (restore)
     );
 
     // -------------------------------------------------------------------------
@@ -136,6 +138,8 @@ module lms_engine (
     logic signed [ACC_WIDTH-1:0] step;
     logic [TAPS-1:0][ACC_WIDTH-1:0] accumulator;
     logic [TAPS-1:0][15:0]          tap;
+    logic [TAPS-1:0][15:0]          kept;
+    logic                           t_en_before;
 
     assign step = ($signed(ACC_WIDTH'($signed(low[ORDER]))) <<< 4) >>> (mu_shift - 5'd10);
 
@@ -144,10 +148,30 @@ module lms_engine (
             accumulator    <= '0;
             accumulator[0] <= {ONE, EXTRA'(0)};
             accumulator[1] <= {-ONE, EXTRA'(0)};
+        end else if (restore) begin
+            for (int k = 0; k < TAPS; k++) begin
+                accumulator[k] <= {kept[k], EXTRA'(0)};
+            end
         end else if (adapt) begin
             for (int k = 0; k < TAPS; k++) begin
                 accumulator[k] <= t_line[BASE + k] ? accumulator[k] + step
                                                   : accumulator[k] - step;
+            end
+        end
+    end
+
+    // Keep the taps in use as t_en rises; restore from lms_control puts them
+    // back when cal is abandoned before the schedule ends
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            t_en_before <= 1'b0;
+            kept        <= '0;
+            kept[0]     <= ONE;
+            kept[1]     <= -ONE;
+        end else begin
+            t_en_before <= t_en;
+            if (t_en && !t_en_before) begin
+                kept <= tap;
             end
         end
     end
