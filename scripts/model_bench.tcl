@@ -106,9 +106,8 @@ proc model::need {figures names what} {
 
 # OTA noise held on the integrator output, from a .noise run of a loop
 # bench's circuit with its ties made noiseless. ngspice's .noise does not run
-# under KLU, which the loop benches do not use. The first run also checks
-# that the kit's rppd makes thermal noise, since the OTA1 load is rppd.
-proc model::noise_deck {loop check_resistor} {
+# under KLU, which the loop benches do not use.
+proc model::noise_deck {loop} {
     set body {}
     foreach line [split [deck_body $loop] "\n"] {
         if {[string match .control* $line]} {
@@ -119,27 +118,31 @@ proc model::noise_deck {loop check_resistor} {
         }
         lappend body $line
     }
-    lappend body "* Noise analysis"
-    if {$check_resistor} {
-        lappend body "xrcheck   rcheck    0         0         rppd w=1u l=35.09u m=1 b=0"
-        lappend body "icheck    0         rcheck    dc 1u ac 0"
-    }
-    lappend body ".control" "optran 0 1 1 0 0 0" "op"
-    if {$check_resistor} {
-        lappend body \
-            "let rcheck_ohm = v(rcheck) / 1u" \
-            "print rcheck_ohm" \
-            "noise v(rcheck) icheck lin 1 1e6 1e6" \
-            "setplot noise1" \
-            "let rcheck_density = onoise_spectrum^2" \
-            "print rcheck_density"
-    }
-    lappend body \
+    lappend body ".control" "optran 0 1 1 0 0 0" "op" \
         "noise v(outp, outn) vprobep dec 20 1e3 1e10" \
         "let ota_noise_v = onoise_total" \
         "print ota_noise_v" \
         ".endc" ".end"
     return [join $body "\n"]
+}
+
+# One unit of OTA1's rppd load alone, whose .noise density must be 4kTR, so
+# that the OTA1 noise run is known to count its load
+proc model::resistor_deck {} {
+    return [join {
+        "xrcheck   rcheck    0         0         rppd w=1u l=35.09u m=1 b=0"
+        "icheck    0         rcheck    dc 1u ac 0"
+        ".control"
+        "op"
+        "let rcheck_ohm = v(rcheck) / 1u"
+        "print rcheck_ohm"
+        "noise v(rcheck) icheck lin 1 1e6 1e6"
+        "setplot noise1"
+        "let rcheck_density = onoise_spectrum^2"
+        "print rcheck_density"
+        ".endc"
+        ".end"
+    } "\n"]
 }
 
 # Capacitance of each element between two nets of a subcircuit in the
@@ -308,12 +311,14 @@ proc model::block_parameters {folder} {
     set phase [phase_length [file join $blocks integrator] $vdd]
 
     # OTA noise, and the rppd check
-    set noise1 [printed [simulate $blocks noise1 [assemble "OTA1 noise for the model" [noise_deck loop1 1]]]]
-    need $noise1 {ota_noise_v rcheck_ohm rcheck_density} "the OTA1 noise run"
-    set noise2 [printed [simulate $blocks noise2 [assemble "OTA2 noise for the model" [noise_deck loop2 0]]]]
+    set noise1 [printed [simulate $blocks noise1 [assemble "OTA1 noise for the model" [noise_deck loop1]]]]
+    need $noise1 {ota_noise_v} "the OTA1 noise run"
+    set noise2 [printed [simulate $blocks noise2 [assemble "OTA2 noise for the model" [noise_deck loop2]]]]
     need $noise2 {ota_noise_v} "the OTA2 noise run"
-    set thermal [expr {4.0 * $boltzmann * $kelvin * [dict get $noise1 rcheck_ohm]}]
-    set rppd_ratio [expr {[dict get $noise1 rcheck_density] / $thermal}]
+    set check [printed [simulate $blocks rppd [assemble "rppd noise for the model" [resistor_deck]]]]
+    need $check {rcheck_ohm rcheck_density} "the rppd noise run"
+    set thermal [expr {4.0 * $boltzmann * $kelvin * [dict get $check rcheck_ohm]}]
+    set rppd_ratio [expr {[dict get $check rcheck_density] / $thermal}]
     if {$rppd_ratio < 0.5 || $rppd_ratio > 2.0} {
         error [format "the rppd check makes %.3g of its 4kTR noise, so .noise misses the OTA1 load" $rppd_ratio]
     }

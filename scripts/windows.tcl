@@ -25,7 +25,39 @@ proc windows::signoff_sim {bench corner} {
     return [list [file join $out spec $bench $corner] $log]
 }
 
-proc windows::main {} {
+proc windows::read_parameters {run} {
+    set parameters [dict create]
+    foreach {name value} [regexp -all -inline {\S+} [read_text [file join $run model model_params.txt] parameters]] {
+        dict set parameters $name $value
+    }
+    return $parameters
+}
+
+# The typical run's parameters, and OTA2's lowest gain over the runs with the
+# corner that gave it
+proc windows::corner_gains {runs} {
+    set lowest ""
+    set base ""
+    foreach run $runs {
+        set parameters [read_parameters $run]
+        set gain [dict get $parameters gain2_mid]
+        if {$lowest eq "" || $gain < $lowest} {
+            set lowest $gain
+            set lowest_corner [file tail $run]
+        }
+        if {[file tail $run] eq "typ"} {
+            set base $parameters
+        }
+    }
+    if {$base eq ""} {
+        error "no model run at typ among $runs"
+    }
+    return [list $base $lowest $lowest_corner]
+}
+
+# With no argument, run the model bench at each corner; or read the model
+# runs of the corners from the folders given, the typical one named typ
+proc windows::main {runs} {
     variable corners
     variable gains
     variable seeds
@@ -33,32 +65,22 @@ proc windows::main {} {
     file mkdir $folder
     cd $model::root
 
-    # OTA2's lowest gain over the corners
-    set lowest ""
-    foreach corner $corners {
-        lassign [signoff_sim loop2 $corner] run log
-        if {![regexp {dc_gain_db=([-+0-9.e]+)} $log -> gain]} {
-            error "loop2 at $corner printed no dc_gain_db"
-        }
-        if {$lowest eq "" || $gain < $lowest} {
-            set lowest $gain
-            set lowest_corner $corner
+    if {[llength $runs] == 0} {
+        foreach corner $corners {
+            lassign [signoff_sim model $corner] run log
+            lappend runs $run
         }
     }
 
-    # the model's parameters at typ, from the model bench's own block runs
-    lassign [signoff_sim model typ] run log
-    set base [dict create]
-    foreach {name value} [regexp -all -inline {\S+} [read_text [file join $run model model_params.txt] parameters]] {
-        dict set base $name $value
-    }
+    lassign [corner_gains $runs] base lowest lowest_corner
+    set lowest_db [expr {20.0 * log10($lowest)}]
 
     set rows {}
     foreach gain $gains {
         foreach seed $seeds {
             set parameters $base
             set scale1 [expr {$gain / [dict get $base gain1_mid]}]
-            set scale2 [expr {[model::gain $lowest] / [dict get $base gain2_mid]}]
+            set scale2 [expr {$lowest / [dict get $base gain2_mid]}]
             foreach side {mid hi lo} {
                 dict set parameters gain1_$side [expr {[dict get $base gain1_$side] * $scale1}]
                 dict set parameters gain2_$side [expr {[dict get $base gain2_$side] * $scale2}]
@@ -74,7 +96,7 @@ proc windows::main {} {
 
     # table and margins against 62 dB and 8 dB
     set stream [open [file join $folder windows.csv] w]
-    puts $stream "# OTA2 at $lowest dB, its lowest over the corners ($lowest_corner); model parameters of typ"
+    puts $stream [format "# OTA2 at %.2f dB, its lowest over the corners (%s); model parameters of typ" $lowest_db $lowest_corner]
     puts $stream "ota1_v_per_v,seed,sndr_cal_db,sndr_gain_db,cal_margin_db,gain_margin_db"
     foreach row $rows {
         lassign $row gain seed cal raise
@@ -86,7 +108,7 @@ proc windows::main {} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {windows::main} message]} {
+    if {[catch {windows::main $argv} message]} {
         puts stderr "windows: $message"
         exit 1
     }

@@ -103,4 +103,27 @@ check deck_input  [regexp -line {^\.param input_fs = -0\.5$} $deck]
 check deck_window [regexp -line {^\.param first_period = 30$} $deck]
 check deck_count  [regexp -line {^\.param count = 256$} $deck]
 
+# -----------------------------------------------------------------------------
+# Gain windows: OTA2's lowest gain over the corners
+# -----------------------------------------------------------------------------
+source [file join $root scripts windows.tcl]
+
+proc corner_run {parent corner gain} {
+    file mkdir [file join $parent $corner model]
+    write [file join $parent $corner model model_params.txt] "gain1_mid 14.4\ngain2_mid $gain\n"
+    return [file join $parent $corner]
+}
+
+set parent [scratch]
+set typ [corner_run $parent typ 33.6]
+set hot [corner_run $parent slow_hot 26.4]
+set cold [corner_run $parent slow_cold 37.0]
+lassign [windows::corner_gains [list $typ $hot $cold]] base lowest corner
+check window_lowest_middle [expr {$lowest == 26.4 && $corner eq "slow_hot"}] "$lowest at $corner"
+lassign [windows::corner_gains [list $hot $cold $typ]] base lowest corner
+check window_lowest_first [expr {$lowest == 26.4 && $corner eq "slow_hot"}] "$lowest at $corner"
+check window_base_typ [expr {[dict get $base gain2_mid] == 33.6}]
+check window_no_typ [fails {windows::corner_gains [list $hot $cold]} "no model run at typ*"]
+check window_missing [fails {windows::corner_gains [list [file join $parent fast_hot]]} "cannot read*"]
+
 exit [expr {$failures > 0}]
