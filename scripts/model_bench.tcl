@@ -370,6 +370,21 @@ proc model::block_parameters {folder} {
         rppd_noise_ratio $rppd_ratio]
 }
 
+# The lag from a decision's t to the engine's registered word, measured in
+# the model, must be the engine's LAG plus the word register
+proc model::check_lag {taps rtl} {
+    if {![regexp -line {^\s*lag_word\s+(-?\d+)\s*$} $taps -> measured]} {
+        error "the model run wrote no lag_word"
+    }
+    if {![regexp -line {^\s*localparam int LAG\s*=\s*(\d+);} $rtl -> lag]} {
+        error "the engine holds no localparam LAG"
+    }
+    if {$measured != $lag + 1} {
+        error "t reaches the word $measured periods after its decision, but the engine's LAG is $lag"
+    }
+    return $measured
+}
+
 proc model::gain {db} {
     expr {pow(10.0, $db / 20.0)}
 }
@@ -497,6 +512,7 @@ proc model::main {} {
         puts [format "%s = %.6g" $name [dict get $parameters $name]]
     }
     set taps [read_text [file join $folder model model_taps.txt] taps]
+    check_lag $taps [read_text [file join $model::root rtl lms_engine.sv] engine]
     foreach {name value} [regexp -all -inline {\S+} $taps] {
         if {[regexp {^(lag_word|tap\d)$} $name]} {
             puts [format "%s = %s" $name $value]

@@ -43,6 +43,16 @@ check no_such_pair [fails {model::between $pairs ap v1n} "no capacitor between a
 check other_cell_ignored [expr {![dict exists $pairs [lsort {xap b2p}]]}]
 
 # -----------------------------------------------------------------------------
+# Measured lag against the engine's
+# -----------------------------------------------------------------------------
+set rtl "    localparam int ORDER = 8;\n    localparam int LAG   = 2;\n"
+check lag_agrees [expr {[model::check_lag "lag_y2 1\nlag_word 3\n" $rtl] == 3}]
+check lag_one_short [fails {model::check_lag "lag_word 2\n" $rtl} "*2 periods after its decision, but the engine's LAG is 2"]
+check lag_one_long [fails {model::check_lag "lag_word 4\n" $rtl} "*4 periods after*"]
+check lag_missing [fails {model::check_lag "lag_y2 1\n" $rtl} "the model run wrote no lag_word"]
+check lag_no_engine [fails {model::check_lag "lag_word 3\n" "module x;"} "the engine holds no localparam LAG"]
+
+# -----------------------------------------------------------------------------
 # Bench figures: worst tone, peak level
 # -----------------------------------------------------------------------------
 proc sweep_results {high_cal low_cal high_nominal low_nominal} {
