@@ -65,7 +65,7 @@ pex: layout $(LAYOUT_CELLS:%=build/xschem/%.spice)
 RTL := rtl/lms_control.sv rtl/lms_engine.sv
 
 rtl:
-	verilator --lint-only -Wall --top-module lms_engine rtl/waivers.vlt $(RTL)
+	verilator --lint-only -Wall --top-module lms_engine $(RTL)
 	yosys -q -p 'read_slang --top lms_engine $(RTL)'
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/lms_engine.vvp $(RTL)
@@ -79,7 +79,7 @@ logic: rtl
 # -----------------------------------------------------------------------------
 # The model with the calibrating and the nominal engine, for the model and
 # agreement benches. Built portable: gcc miscompiles under -march=native.
-MODEL_SOURCES := model/mash_model.sv model/bench_control.sv rtl/lms_engine.sv model/model_top.sv
+MODEL_SOURCES := model/mash_model.sv rtl/lms_control.sv rtl/lms_engine.sv model/model_top.sv
 
 model: build/model/harness
 

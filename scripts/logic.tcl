@@ -145,7 +145,7 @@ proc logic::engine_bench {folder} {
     file delete -force $objects
     run $folder engine_build [list verilator --cc --exe --build --build-jobs 1 \
         --top-module engine_top --Mdir $objects -o engine_bench -CFLAGS -O1 \
-        rtl/waivers.vlt model/mash_model.sv {*}$rtl tests/logic/engine_top.sv \
+        model/mash_model.sv {*}$rtl tests/logic/engine_top.sv \
         tests/logic/engine_bench.cpp]
     return [run $folder engine_bench [list [file join $objects engine_bench] \
         tests/logic/model_params.txt]]

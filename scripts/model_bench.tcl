@@ -106,9 +106,8 @@ proc model::need {figures names what} {
 
 # OTA noise held on the integrator output, from a .noise run of a loop
 # bench's circuit with its ties made noiseless. ngspice's .noise does not run
-# under KLU, which the loop benches do not use. The first run also checks
-# that the kit's rppd makes thermal noise, since the OTA1 load is rppd.
-proc model::noise_deck {loop check_resistor} {
+# under KLU, which the loop benches do not use.
+proc model::noise_deck {loop} {
     set body {}
     foreach line [split [deck_body $loop] "\n"] {
         if {[string match .control* $line]} {
@@ -119,27 +118,31 @@ proc model::noise_deck {loop check_resistor} {
         }
         lappend body $line
     }
-    lappend body "* Noise analysis"
-    if {$check_resistor} {
-        lappend body "xrcheck   rcheck    0         0         rppd w=1u l=35.09u m=1 b=0"
-        lappend body "icheck    0         rcheck    dc 1u ac 0"
-    }
-    lappend body ".control" "optran 0 1 1 0 0 0" "op"
-    if {$check_resistor} {
-        lappend body \
-            "let rcheck_ohm = v(rcheck) / 1u" \
-            "print rcheck_ohm" \
-            "noise v(rcheck) icheck lin 1 1e6 1e6" \
-            "setplot noise1" \
-            "let rcheck_density = onoise_spectrum^2" \
-            "print rcheck_density"
-    }
-    lappend body \
+    lappend body ".control" "optran 0 1 1 0 0 0" "op" \
         "noise v(outp, outn) vprobep dec 20 1e3 1e10" \
         "let ota_noise_v = onoise_total" \
         "print ota_noise_v" \
         ".endc" ".end"
     return [join $body "\n"]
+}
+
+# One unit of OTA1's rppd load alone, whose .noise density must be 4kTR, so
+# that the OTA1 noise run is known to count its load
+proc model::resistor_deck {} {
+    return [join {
+        "xrcheck   rcheck    0         0         rppd w=1u l=35.09u m=1 b=0"
+        "icheck    0         rcheck    dc 1u ac 0"
+        ".control"
+        "op"
+        "let rcheck_ohm = v(rcheck) / 1u"
+        "print rcheck_ohm"
+        "noise v(rcheck) icheck lin 1 1e6 1e6"
+        "setplot noise1"
+        "let rcheck_density = onoise_spectrum^2"
+        "print rcheck_density"
+        ".endc"
+        ".end"
+    } "\n"]
 }
 
 # Capacitance of each element between two nets of a subcircuit in the
@@ -235,6 +238,27 @@ proc model::cap_area {} {
     error "$library has no cap_carea in $section"
 }
 
+# Capacitor ratios of both stages from the cells netlist, both sides
+# averaged. The extracted wiring from the Cs1 plate that joins the summing
+# node in phi2 to the output on the same side adds to Cf1 in that phase.
+proc model::ratios {netlist} {
+    set carea [cap_area]
+    set array1 [capacitors $netlist cap_array1 $carea]
+    set array2 [capacitors $netlist cap_array2 $carea]
+    set cs1 [expr {([between $array1 ap bp] + [between $array1 an bn]) / 2.0}]
+    set cf1 [expr {([between $array1 sp v1p] + [between $array1 sn v1n]) / 2.0}]
+    if {[dict exists $array1 {bp v1p}] && [dict exists $array1 {bn v1n}]} {
+        set cf1 [expr {$cf1 + ([between $array1 bp v1p] + [between $array1 bn v1n]) / 2.0}]
+    }
+    set c2a [expr {([between $array2 b2p xap] + [between $array2 b2n xan]) / 2.0}]
+    set c2b [expr {([between $array2 b2p xbp] + [between $array2 b2n xbn]) / 2.0}]
+    set c2d [expr {([between $array2 b2p xdp] + [between $array2 b2n xdn]) / 2.0}]
+    set cf2 [expr {([between $array2 s2p v2p] + [between $array2 s2n v2n]) / 2.0}]
+    return [dict create cs1 $cs1 cf1 $cf1 c2a $c2a c2b $c2b c2d $c2d cf2 $cf2 \
+        r1 [expr {$cs1 / $cf1}] r2a [expr {$c2a / $cf2}] r2b [expr {$c2b / $cf2}] \
+        r2d [expr {$c2d / $cf2}]]
+}
+
 # Phase length of the integrator record: phi2 up through half supply to down
 # through 0.9 supply, as settle_post.tcl reads it
 proc model::phase_length {folder vdd} {
@@ -287,35 +311,20 @@ proc model::block_parameters {folder} {
     set phase [phase_length [file join $blocks integrator] $vdd]
 
     # OTA noise, and the rppd check
-    set noise1 [printed [simulate $blocks noise1 [assemble "OTA1 noise for the model" [noise_deck loop1 1]]]]
-    need $noise1 {ota_noise_v rcheck_ohm rcheck_density} "the OTA1 noise run"
-    set noise2 [printed [simulate $blocks noise2 [assemble "OTA2 noise for the model" [noise_deck loop2 0]]]]
+    set noise1 [printed [simulate $blocks noise1 [assemble "OTA1 noise for the model" [noise_deck loop1]]]]
+    need $noise1 {ota_noise_v} "the OTA1 noise run"
+    set noise2 [printed [simulate $blocks noise2 [assemble "OTA2 noise for the model" [noise_deck loop2]]]]
     need $noise2 {ota_noise_v} "the OTA2 noise run"
-    set thermal [expr {4.0 * $boltzmann * $kelvin * [dict get $noise1 rcheck_ohm]}]
-    set rppd_ratio [expr {[dict get $noise1 rcheck_density] / $thermal}]
+    set check [printed [simulate $blocks rppd [assemble "rppd noise for the model" [resistor_deck]]]]
+    need $check {rcheck_ohm rcheck_density} "the rppd noise run"
+    set thermal [expr {4.0 * $boltzmann * $kelvin * [dict get $check rcheck_ohm]}]
+    set rppd_ratio [expr {[dict get $check rcheck_density] / $thermal}]
     if {$rppd_ratio < 0.5 || $rppd_ratio > 2.0} {
         error [format "the rppd check makes %.3g of its 4kTR noise, so .noise misses the OTA1 load" $rppd_ratio]
     }
 
-    # capacitor ratios, both sides averaged. The extracted wiring from the Cs1
-    # plate that joins the summing node in phi2 to the output on the same side
-    # adds to Cf1 in that phase.
-    set carea [cap_area]
-    set array1 [capacitors $::env(SIGNOFF_NETLIST) cap_array1 $carea]
-    set array2 [capacitors $::env(SIGNOFF_NETLIST) cap_array2 $carea]
-    set cs1 [expr {([between $array1 ap bp] + [between $array1 an bn]) / 2.0}]
-    set cf1 [expr {([between $array1 sp v1p] + [between $array1 sn v1n]) / 2.0}]
-    if {[dict exists $array1 {bp v1p}] && [dict exists $array1 {bn v1n}]} {
-        set cf1 [expr {$cf1 + ([between $array1 bp v1p] + [between $array1 bn v1n]) / 2.0}]
-    }
-    set c2a [expr {([between $array2 b2p xap] + [between $array2 b2n xan]) / 2.0}]
-    set c2b [expr {([between $array2 b2p xbp] + [between $array2 b2n xbn]) / 2.0}]
-    set c2d [expr {([between $array2 b2p xdp] + [between $array2 b2n xdn]) / 2.0}]
-    set cf2 [expr {([between $array2 s2p v2p] + [between $array2 s2n v2n]) / 2.0}]
-    set r1 [expr {$cs1 / $cf1}]
-    set r2a [expr {$c2a / $cf2}]
-    set r2b [expr {$c2b / $cf2}]
-    set r2d [expr {$c2d / $cf2}]
+    set ratios [ratios $::env(SIGNOFF_NETLIST)]
+    dict with ratios {}
 
     # summing-node parasitic from the feedback factor, 1/beta = 1 + r + c
     set c1 [expr {max(0.0, 1.0 / [dict get $loop1 beta] - 1.0 - $r1)}]
@@ -359,6 +368,21 @@ proc model::block_parameters {folder} {
         settle_ns    $settle_ns \
         phase_ns     [expr {$phase * 1e9}] \
         rppd_noise_ratio $rppd_ratio]
+}
+
+# The lag from a decision's t to the engine's registered word, measured in
+# the model, must be the engine's LAG plus the word register
+proc model::check_lag {taps rtl} {
+    if {![regexp -line {^\s*lag_word\s+(-?\d+)\s*$} $taps -> measured]} {
+        error "the model run wrote no lag_word"
+    }
+    if {![regexp -line {^\s*localparam int LAG\s*=\s*(\d+);} $rtl -> lag]} {
+        error "the engine holds no localparam LAG"
+    }
+    if {$measured != $lag + 1} {
+        error "t reaches the word $measured periods after its decision, but the engine's LAG is $lag"
+    }
+    return $measured
 }
 
 proc model::gain {db} {
@@ -488,6 +512,7 @@ proc model::main {} {
         puts [format "%s = %.6g" $name [dict get $parameters $name]]
     }
     set taps [read_text [file join $folder model model_taps.txt] taps]
+    check_lag $taps [read_text [file join $model::root rtl lms_engine.sv] engine]
     foreach {name value} [regexp -all -inline {\S+} $taps] {
         if {[regexp {^(lag_word|tap\d)$} $name]} {
             puts [format "%s = %s" $name $value]
@@ -498,8 +523,25 @@ proc model::main {} {
     }
 }
 
+# The capacitor ratios alone, for the ratio rows
+proc model::ratios_main {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set ratios [ratios $::env(SIGNOFF_NETLIST)]
+    foreach name {r1 r2a r2b r2d} {
+        puts [format "%s = %.6g" $name [dict get $ratios $name]]
+    }
+    foreach name {cs1 cf1 cf2} {
+        puts [format "%s_ff = %.5g" $name [expr {1e15 * [dict get $ratios $name]}]]
+    }
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {model::main} message]} {
+    set entry [expr {[lindex $argv 0] eq "ratios" ? "model::ratios_main" : "model::main"}]
+    if {[catch {$entry} message]} {
         puts stderr "model_bench: $message"
         exit 1
     }

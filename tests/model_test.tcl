@@ -43,6 +43,16 @@ check no_such_pair [fails {model::between $pairs ap v1n} "no capacitor between a
 check other_cell_ignored [expr {![dict exists $pairs [lsort {xap b2p}]]}]
 
 # -----------------------------------------------------------------------------
+# Measured lag against the engine's
+# -----------------------------------------------------------------------------
+set rtl "    localparam int ORDER = 8;\n    localparam int LAG   = 2;\n"
+check lag_agrees [expr {[model::check_lag "lag_y2 1\nlag_word 3\n" $rtl] == 3}]
+check lag_one_short [fails {model::check_lag "lag_word 2\n" $rtl} "*2 periods after its decision, but the engine's LAG is 2"]
+check lag_one_long [fails {model::check_lag "lag_word 4\n" $rtl} "*4 periods after*"]
+check lag_missing [fails {model::check_lag "lag_y2 1\n" $rtl} "the model run wrote no lag_word"]
+check lag_no_engine [fails {model::check_lag "lag_word 3\n" "module x;"} "the engine holds no localparam LAG"]
+
+# -----------------------------------------------------------------------------
 # Bench figures: worst tone, peak level
 # -----------------------------------------------------------------------------
 proc sweep_results {high_cal low_cal high_nominal low_nominal} {
@@ -102,5 +112,28 @@ check deck_netlist [regexp -line "^\\.include [file join $root netlists mash_ana
 check deck_input  [regexp -line {^\.param input_fs = -0\.5$} $deck]
 check deck_window [regexp -line {^\.param first_period = 30$} $deck]
 check deck_count  [regexp -line {^\.param count = 256$} $deck]
+
+# -----------------------------------------------------------------------------
+# Gain windows: OTA2's lowest gain over the corners
+# -----------------------------------------------------------------------------
+source [file join $root scripts windows.tcl]
+
+proc corner_run {parent corner gain} {
+    file mkdir [file join $parent $corner model]
+    write [file join $parent $corner model model_params.txt] "gain1_mid 14.4\ngain2_mid $gain\n"
+    return [file join $parent $corner]
+}
+
+set parent [scratch]
+set typ [corner_run $parent typ 33.6]
+set hot [corner_run $parent slow_hot 26.4]
+set cold [corner_run $parent slow_cold 37.0]
+lassign [windows::corner_gains [list $typ $hot $cold]] base lowest corner
+check window_lowest_middle [expr {$lowest == 26.4 && $corner eq "slow_hot"}] "$lowest at $corner"
+lassign [windows::corner_gains [list $hot $cold $typ]] base lowest corner
+check window_lowest_first [expr {$lowest == 26.4 && $corner eq "slow_hot"}] "$lowest at $corner"
+check window_base_typ [expr {[dict get $base gain2_mid] == 33.6}]
+check window_no_typ [fails {windows::corner_gains [list $hot $cold]} "no model run at typ*"]
+check window_missing [fails {windows::corner_gains [list [file join $parent fast_hot]]} "cannot read*"]
 
 exit [expr {$failures > 0}]
