@@ -530,3 +530,80 @@ but it took 900 s against gear's 757 s. None of these is kept. At about 14 us fo
 PSP device and iteration, the cost is the 472 devices times the iterations, and the
 remaining lever is the device count: the wake counter's 98 devices in clock_gen stay
 static once it has counted, and the two comparators hold 122.
+
+1.50 Calibrated SNDR under the plan
+-----------------------------------
+
+The model bench reads a calibrated peak of 59.4 to 60.9 dB against 62 dB, and a gain
+from calibration of 6.6 to 8.4 dB against 8 dB. Experiments on the typ parameters at
+1.1 MHz and 300 kHz placed the loss. With no noise the calibrated figure rose from
+60.38 and 60.42 dB to 61.09 and 60.69 dB. With OTA1's gain held at its centre it read
+60.56 and 60.75 dB, with no summing-node parasitic on stage 1 60.59 and 61.15 dB, and
+with noise, swing, settling and both parasitics off 61.92 and 62.69 dB. The
+summing-node parasitics (c1 = 0.58 to 0.82 and c2 = 0.66 to 0.94 of Cf, from the loop
+benches' feedback factor) cost about 0.9 dB and the noise about 0.5 dB, where the plan
+assumed none and kept 0.3 dB of margin. A calibration twice as long changed nothing
+(61.07 against 61.09 dB without noise), and a binomial of order 4 or 6 lost 0.3 to
+1.1 dB. C2b set to the effective stage-1 gain (about 43 fF) gained 0.45 dB in the
+model, a change of cap_array2 that was not made. The rows stay open.
+
+1.51 LMS sign and schedule
+--------------------------
+
+The first update sign drove taps 0 to 3 towards -8, so the update now adds the step
+when the delayed t is 1. With the schedule of lms_control, cal rising right after
+reset pushed the end of the 2^22-period schedule past cal's fall, so restore fired and
+the calibrated word came out nominal. The harness now idles 64 periods after reset and
+fails if t_en is still high when cal falls.
+
+1.52 Exact W as a fixed point
+-----------------------------
+
+An in-band least-squares fit of W on the response to t gave 59.9 to 61.7 dB, below the
+LMS, and the taps stayed 158.5 LSB away from it in an alternating pattern. t (0.28 FS)
+exceeds |v1| at every calibration decision, and the binomial's zeros at fs/2 leave the
+alternating part of the taps nearly unobserved. The exact W is now the LMS's fixed
+point, computed from the measured response of the bits to t, and the logic bench
+compares the calibrated taps with it in band (2.8 LSB against 8 LSB).
+
+1.53 Lag fault missed by the residual check
+-------------------------------------------
+
+With t delayed one period too few, the low-passed t left in D read 1.12 to 1.28 LSB,
+inside the 2 LSB limit, so the residual alone missed the fault. The logic bench now
+drives t into D through y1 at tap 3's lag and checks which tap drifts. The engine peaks
+on tap 3 and the planted fault on tap 4.
+
+1.54 Update after a calibration abandoned in power-down
+-------------------------------------------------------
+
+With cal falling during pd, the edge that ended the settling count raised adapt one
+edge before the abandon took effect, and one update got through. adapt now also needs
+the synchronised cal, and the case reads no update. A pd edge inside the taps' setup
+window can still half-apply one update. This matters only in a calibration, which then
+restarts from mu = 2^-10.
+
+1.55 Reset test at time zero
+----------------------------
+
+With reset applied at time zero without an edge, the falling-edge flops of t and t_en
+stayed unknown until the first falling clock. The reset test now asserts reset from
+an unknown level, as at power-up, and reads no unknown output.
+
+1.56 Engine flow
+----------------
+
+yosys-slang rejects an always_ff with an asynchronous reset and no else branch, which
+Verilator and Icarus accept, so every such block has an else branch. The platform reads
+ABC's clock period from a variable named clk_period, and an SDC that named it otherwise
+gave ABC a period of 0. The platform's TopMetal rings failed with PDN-0185 on a small
+core, so the engine has a grid of Metal1 followpins and TopMetal1 stripes, which are
+also its supply pins. OpenROAD's final report gives one setup slack over both corners
+and no hold slack, so a post-report script writes each corner's setup and hold slack.
+On the 8,277-cell engine the flow took 61.4 CPU minutes, 47.9 of them in detailed
+routing, whose first iteration met 2,276 markers, most of them Metal2 spacing and
+shorts near the supply via stacks. Stripes at 75.6 um in place of 37.8 um with
+placement density 0.45 cut that to 1,939 markers and 46.3 CPU minutes. Core
+utilisation 30% with placement density 0.40 and the wider stripe pitch cut it to
+1,925 markers, 453 after the second iteration, and 42.3 CPU minutes, with setup slack
+1.19 ns, hold slack 0.091 ns and no violation left. That setting is kept.

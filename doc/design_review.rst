@@ -51,15 +51,18 @@ signoff/pending until that part lands.
      - The taps correlate with t delayed by the wrong lag, so w0 and w1 never move and
        w2 winds up to about 0.6.
      - high
-     - Tap k correlates with t delayed by the measured pipeline lag plus k.
-     - logic bench (not built yet)
+     - Tap k correlates with t delayed by the measured pipeline lag plus k, plus the
+       low-pass filter's group delay (DR18). The model bench fails if the lag it
+       measures differs from the engine's.
+     - logic bench, which also holds a planted fault of one period too few
    * - DR5
      - pd stops the analog but not the engine, so the taps drift during power-down
        and ready stays high over a frozen word.
      - high
      - pd enters the engine through a two-flop synchroniser and freezes the taps, the
-       step schedule, t_en and ready while high and for 32 cycles after.
-     - logic bench (not built yet)
+       step schedule, t_en and ready while high and for 32 cycles after. The freeze
+       is set asynchronously and only its release is synchronised (DR19).
+     - logic bench, row logic_bench
    * - DR6
      - t launched on the clock's rising edge lands inside comparator 1's sampling
        window, so the injected value mixes two periods.
@@ -235,9 +238,33 @@ extracted, and rows still open stand in signoff/pending.
    * - DR17
      - The OTA1 and OTA2 windows stack in the SNDR budget.
      - high
-     - OTA2 is held at 26 dB or more and reads 28.3 to 31.2 dB. The window runs of the
-       model come with the model.
-     - loop2 bench, row ota2_gain; model bench (not built yet)
+     - OTA2 is held at 26 dB or more and reads 28.4 to 31.4 dB. make windows runs the
+       model at OTA1 = 13.5 and 15 V/V with OTA2 at 28.43 dB, three seeds each. It
+       reads 59.9 to 60.5 dB calibrated and 6.8 to 7.9 dB of gain, so both rows miss
+       there as they do at the corners (FC7).
+     - loop2 bench, row ota2_gain; make windows, outside CI
+   * - DR18
+     - The binomial low-pass smears each tap's correlation over its neighbours, so
+       with t undelayed tap 5 is driven far harder by tap 1's residual than by its own.
+     - high
+     - t is delayed by the filter's group delay (half its order of 8) as well as the
+       lag and the tap's index.
+     - logic bench, taps against the model's exact W within 8 LSB in band
+   * - DR19
+     - A pd pulse shorter than a clock period can slip past a two-flop synchroniser
+       while it restarts clock_gen's wake reset.
+     - medium
+     - pd clears the engine's release chain asynchronously, and only the release is
+       synchronised.
+     - logic bench, pd pulse of 3 ns during calibration and in operation, and a
+       planted fault that samples pd on the clock
+   * - DR20
+     - ready held low for 32 cycles after release comes long after the wake-up that the
+       datasheet lists.
+     - medium
+     - ready rises at the 20th clock rise after pd falls, once the wake reset has ended
+       and the FIR has been refilled, while the taps stay frozen for 32 cycles.
+     - logic bench prints the time to ready (247 ns at most)
    * - DR21
      - loop1 and loop2 reached their operating point through ngspice's transient
        fallback, which at slow_cold gave a skewed point.
@@ -274,7 +301,9 @@ extracted, and rows still open stand in signoff/pending.
        again in other whole-macro runs, under trap in five of twelve runs and under
        gear in one. The decks now run gear, at the default trtol in the calibration
        and power-cycle decks, where it ran through every stop seen, and at trtol 20 in
-       the modulator deck, to keep its time. The cause in the circuit is not found.
+       the modulator deck, to keep its time. A trap run with 2 pF from refp and refn
+       to ground ran through, so the stop is trap's undamped ringing of that stiff
+       node, but it took longer than gear and is not kept.
      - powercycle, modulator and calibration benches
    * - FC5
      - In calibration t stepped v1 by -1.4 to 15.4 mV against at least 135 mV.
@@ -293,3 +322,17 @@ extracted, and rows still open stand in signoff/pending.
        one device of the schematic's form, and signoff simulates that netlist: 472 MOS
        devices, with LVS and the extracted capacitance unchanged.
      - signoff/core.toml checks lvs and pex on the project's netlists
+   * - FC7
+     - The model calibrates to 59.4 to 60.9 dB against 62 dB, and calibration gains
+       6.6 to 7.0 dB against 8 dB at three corners.
+     - high
+     - The summing-node parasitics of both integrators (0.58 to 0.94 of Cf) cost about
+       0.9 dB and the noise about 0.5 dB, against 0.3 dB of margin in the plan. No fix
+       is built (open, design note 1.50).
+     - model bench, rows sndr_cal and sndr_gain
+   * - FC8
+     - The engine's flow took 61.4 CPU minutes against about 10 in the CPU budget.
+     - medium
+     - Wider supply stripes and a lower placement density bring it to about 42 CPU
+       minutes (open, listed as cpu_budget).
+     - flow bench

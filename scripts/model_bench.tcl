@@ -429,7 +429,13 @@ proc model::sweep {folder parameters {columns {cal nominal}}} {
                 set figures [spectrum::figures [spectrum::read_column $path $index $length] $bin $band]
                 dict set results $tone $column $level $figures
             }
-            file delete $path
+
+            # Keep the record at the SFDR level of the upper tone for the datasheet's spectrum
+            if {$tone eq "bin_high" && abs($level - [dict get $merged sfdr_level_dbfs]) < 1e-6} {
+                file rename -force $path [file join $work spectrum_record.txt]
+            } else {
+                file delete $path
+            }
         }
     }
     return $results

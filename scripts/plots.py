@@ -63,10 +63,10 @@ def sndr_level(folder, out):
 # Calibrated output spectrum
 # -----------------------------------------------------------------------------
 def spectrum(folder, out):
-    records = sorted(folder.glob("record_*.txt"))
-    if len(records) != 1:
-        fail(f"want one kept record in {folder}, found {len(records)}")
-    word = numpy.loadtxt(records[0], usecols=0)
+    path = folder / "model" / "spectrum_record.txt"
+    if not path.is_file():
+        fail(f"no {path}")
+    word = numpy.loadtxt(path, usecols=0)
     length = len(word)
     window = numpy.hanning(length)
     power = numpy.abs(numpy.fft.rfft(word * window)) ** 2
