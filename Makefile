@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl logic model flow layout pex check tests signoff modulator crossings windows clean FORCE
+.PHONY: all netlists rtl logic model flow layout pex check tests signoff modulator crossings windows plots clean FORCE
 
 all: netlists rtl model layout pex
 
@@ -117,6 +117,17 @@ windows: netlists model pex
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists
 	tclsh scripts/crossings.tcl
+
+# Datasheet curves and results table from the last sign-off run, outside CI.
+# matplotlib comes from the distribution's python3-matplotlib.
+PLOT_PYTHON ?= /usr/bin/python3
+RUN         ?= build/signoff
+CORNER      ?= typ
+
+plots:
+	$(PLOT_PYTHON) scripts/plots.py $(RUN)/modulator/spec $(CORNER)
+	klayout -zz -r layout/picture.py
+	tclsh scripts/results_table.tcl doc/results.rst $(RUN) modulator core
 
 clean:
 	rm -rf build
