@@ -83,7 +83,7 @@ MODEL_SOURCES := model/mash_model.sv rtl/lms_control.sv rtl/lms_engine.sv model/
 
 model: build/model/harness
 
-build/model/harness: $(MODEL_SOURCES) model/harness.cpp
+build/model/harness: $(MODEL_SOURCES) model/harness.cpp model/linear_solve.h
 	@mkdir -p build/model
 	verilator --cc --exe --build -O3 -Wall -Wno-DECLFILENAME -Wno-REALCVT \
 	  --top-module model_top --Mdir build/model/obj -CFLAGS "-O2 -std=c++17" \

@@ -143,4 +143,298 @@ ranges (ff at 1.08 V and 85 C, ss devices with bcs passives, ff devices with wcs
 passives) were run once for each block bench outside CI, and are reported in the
 crossings record (doc/crossings.rst).
 
-@@RESULTS@@
+4 Results
+=========
+
+Every row of the specification and every row the project adds is given below at
+each corner, from the CI run of commit db3d5d1 (`.ci/run` on a clean clone, which
+runs `make check` and one `signoff run` of each configuration). The Source column
+says what was simulated. "Transistors, core extracted" means the whole analog macro
+with the four drawn cells (bootstrap_switch, ota1, cap_array1, sc_switches1) taken
+from their extraction, capacitance only, and every other cell as its schematic with
+estimated wire loads. "Model" means the real-number model of section 7 with the
+parameters that its block runs gave at that corner. A row marked open stands in the
+pending list of the sign-off configuration, with its best figure and the attempts
+made. The table is written by scripts/results_table.tcl from that run.
+
+.. include:: results.rst
+
+5 Wake-up
+=========
+
+pd high stops every phase, turns the bias core and its mirrors off, opens the reference
+ladder from refp and refn, and opens the ibias pin. The clock may keep running. When pd
+falls, a counter in clock_gen holds the phases in their sampling state for eight clk
+rises (about 100 ns), with each OTA output on vcm, each summing node on vcmi and each
+CMFB sense node on the load replica's bias, so that every capacitor starts from its
+operating charge. A pd pulse shorter than a clock period restarts the count.
+
+The wake-up time is read from the first-integrator output common mode against the
+common mode measured while the macro ran before pd, as the last time after release that
+it leaves a 10 mV band around it. The bench prints no figure unless y1 toggles after the
+wake reset and the first-stage density at +0.5 FS after wake-up is within 0.05 FS. It
+is taken from three starting states (after 1 us of power-down, from a discharged macro,
+and from floating plates at vdda), and the slowest is the figure. A pd pulse shorter
+than a clock period is run as well. The table below gives the wake-up time for each
+starting state and corner, in ns, from the powercycle bench of the CI run. Where a state prints no figure, the cell says why.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After 1 us of power-down
+     - Discharged
+     - Plates at vdda
+     - pd pulse under one period
+     - Row figure (slowest)
+   * - typ
+     - 212
+     - 212
+     - 212
+     - 166.5
+     - 212
+   * - slow_hot
+     - 262
+     - 224.5
+     - none, 11 decisions after wake-up
+     - none, density 0.375 at +0.5 FS
+     - none
+   * - slow_cold
+     - none, 14 decisions after wake-up
+     - 212
+     - none, CM outside the band at the segment's end
+     - none, CM outside the band at the segment's end
+     - none
+   * - fast_hot
+     - none, density 0.4375 at +0.5 FS
+     - none, density 0.4375 at +0.5 FS
+     - 99.5
+     - 104
+     - none
+
+The specification allows 200 ns, so the row is open at every corner. The long pole is
+vcm, which the wake hold leaves about 45 mV high and which then relaxes over about
+150 ns. A segment after wake-up that holds fewer than 16 decisions, or whose density
+is more than 0.05 FS from the input, gives no figure, since one decision in 16 is
+already 0.0625 FS.
+
+The curve below shows the wake-up at typ after 1 us of power-down, sampled once a
+period late in phi2, from the same run.
+
+.. image:: wakeup.png
+
+The engine's ready output falls with pd and rises at the 20th clk rise after pd falls,
+once the wake reset has ended and the FIR has been refilled (8 rises of wake reset,
+3 periods of pipeline lag, 8 taps and 1 period for the counter's first clock). The
+logic bench measured 247 ns from pd falling to ready at most. The taps stay frozen for
+32 periods after release.
+
+6 Power
+=======
+
+The table below gives the analog supply power in each mode, from the CI run. Running
+is the modulator bench over its 256-cycle window at +0.5 FS, calibrating is the
+calibration bench with t_en high, and powered down is the power-cycle bench with the
+clock running. The digital supply of the engine is not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_hot
+   * - Running, analog supply power
+     - 1.224 mW
+     - 1.068 mW
+     - 0.749 mW
+     - 1.985 mW
+   * - Calibrating, analog supply power
+     - 1.226 mW
+     - 1.072 mW
+     - 0.756 mW
+     - 1.997 mW
+   * - Powered down, analog supply current
+     - 0.032 uA
+     - 0.042 uA
+     - 0.001 uA
+     - 1.51 uA
+
+The specification limits the running power to 4 mW at typ and the power-down current
+to 2 uA at fast_hot.
+
+7 SNDR against input level
+==========================
+
+The SNDR figures come from the real-number model (model/mash_model.sv) with the engine's
+RTL in Verilator. The model holds both leaky integrators as the difference equations of
+a switched-capacitor integrator with finite gain, each OTA's gain as a function of its
+output swing, the first integrator's incomplete settling, the capacitor ratios read
+from the netlists, the summing-node parasitics taken from the loop benches' feedback
+factor, and the size of t. Its parameters come from block runs at the same corner
+(loop1, loop2, integrator, tsize, two .noise runs and the capacitor netlists). Sampled
+kT/C noise of Cs1 and of the stage-2 sampling capacitors, and OTA noise sized from the
+.noise runs, come from a seeded generator. ngspice has no periodic noise analysis, so
+this noise is an estimate. Calibration runs for 2^22 periods with the input on vcm,
+then a coherent tone near 1.1 MHz and again near 300 kHz is swept from -6 to
+-0.5 dBFS in 0.5 dB steps, and each record of 65,536 outputs is read through a Hann
+window over the 1.25 MHz band.
+
+The table below gives the peak figures at each corner, from the CI run. Each is the
+worse of the two tones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated peak SNDR
+     - Peak SNDR, nominal taps
+     - Gain from calibration
+     - SFDR at -1 dBFS
+   * - typ
+     - 60.52 dB
+     - 52.16 dB
+     - 6.77 dB
+     - 72.56 dBc
+   * - slow_hot
+     - 59.69 dB
+     - 50.77 dB
+     - 7.02 dB
+     - 67.36 dBc
+   * - slow_cold
+     - 60.94 dB
+     - 52.35 dB
+     - 6.64 dB
+     - 74.77 dBc
+   * - fast_hot
+     - 59.41 dB
+     - 50.86 dB
+     - 8.36 dB
+     - 67.24 dBc
+
+The calibrated rows miss the specification's 62 dB at every corner and the 8 dB gain at
+three corners. The summing-node parasitics of both integrators (0.58 to 0.94 of Cf)
+cost about 0.9 dB and the noise about 0.5 dB, where the plan kept 0.3 dB of margin
+(design note 1.50). The gain is the calibrated peak less the uncalibrated peak of the
+same tone, and the worse tone sets each figure.
+
+The curves below give the SNDR against input level at typ, calibrated and with
+the nominal taps, for both tones.
+
+.. image:: sndr_level.png
+
+The calibrated output spectrum at -1 dBFS and 1.1 MHz, at typ, is shown below.
+
+.. image:: spectrum.png
+
+The agreement bench runs the whole macro on transistors at DC inputs of -0.5, 0 and
++0.5 FS, one ngspice run each, and the model at the same corner with the same
+parameters, and compares the first-stage density over 256 cycles. The largest difference was 0.0078 FS
+at typ and 0.0156 FS (two decisions in 256) at slow_hot, slow_cold and fast_hot, against
+0.02 FS. The model's density at +-0.5 FS lies 0.008 to 0.016 FS nearer the input than
+the transistors', so the model leaks a little less at DC.
+
+8 Calibration
+=============
+
+Calibration needs no input signal. While t_en is high, the Cs1 input plates sit on
+vcm and the bootstrapped switches are off, so the input that still reaches Cs1 is at
+most 0.0036 FS at -1 dBFS (calibration bench, CI run). The sequence is as follows.
+
+1. cal is raised. It passes a two-flop synchroniser, and t_en rises on the next
+   falling clk edge.
+2. The taps of that moment are kept. The engine drives the PRBS15 bit t into the
+   auxiliary pair of comparator 1, where it makes a step of 149 to 163 mV on v1 (calibration bench, CI run).
+3. Each period, tap k adds mu times the low-passed word (binomial of order 8), with
+   the sign of t delayed by the pipeline lag, plus 4 periods of the filter's group
+   delay, plus k. mu steps from 2^-10 to 2^-20 in 11
+   levels of 381,297 updates, 2^22 periods (52.4 ms at 80 MHz) from cal rising.
+4. t_en falls when the schedule ends, and the taps hold. A finished calibration does
+   not restart until cal falls and rises again.
+
+pd during a calibration freezes the taps, the schedule and t_en, and the calibration
+restarts from mu = 2^-10 once the macro has woken and 32 periods have passed. cal
+falling before the schedule ends puts back the taps kept at step 2.
+
+9 Engine registers
+==================
+
+The engine (rtl/lms_engine.sv with rtl/lms_control.sv) holds the registers below.
+rst_n clears them. pd clears only the freeze chain, the settling count and ready.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset value
+     - Function
+   * - accumulator[0..7]
+     - 8 x 34 bits
+     - 1, -1, 0, 0, 0, 0, 0, 0 in the top 16 bits
+     - tap accumulators; the top 16 bits are the taps, +1 = 4096
+   * - kept[0..7]
+     - 8 x 16 bits
+     - nominal taps
+     - taps in use when t_en rose, restored if cal is abandoned
+   * - level
+     - 5 bits
+     - 10
+     - mu_shift, mu = 2^-level
+   * - step
+     - 19 bits
+     - 0
+     - updates within the current level
+   * - settle
+     - 6 bits
+     - 0
+     - periods since release or since a calibration started, to 32
+   * - release_sync, cal_sync
+     - 2 + 2 bits
+     - 0
+     - synchronisers of the pd release and of cal
+   * - calibrating, finished, ready, t_en
+     - 1 bit each
+     - 0
+     - state of the schedule and outputs
+   * - lfsr
+     - 15 bits
+     - all ones
+     - PRBS15, x^15 + x^14 + 1, clocked on the falling edge
+   * - t_line
+     - 23 bits
+     - 0
+     - delay line of t
+   * - low, low_delayed
+     - 9 x 24 + 8 x 24 bits
+     - 0
+     - binomial low-pass of D
+   * - y1_line, y2_line
+     - 2 + 8 bits
+     - 0
+     - captured bitstreams
+   * - word
+     - 16 bits
+     - 0
+     - output word, saturated
+
+The engine passed the kit's stock OpenROAD flow on ihp-sg13g2 at a 12.5 ns clock with
+the slow and fast library corners and a 5% derate. In the CI run it routed with no violation, with a worst setup
+slack of 1.19 ns and a worst hold slack of 0.091 ns over both corners.
+
+10 What was not run
+===================
+
+- Noise in the transient runs. The model's noise is an estimate from .noise runs of
+  the loop circuits, since ngspice has no periodic noise analysis and its devices are
+  silent in transient.
+- Extraction of anything but the core. ota2, cap_array2, sc_switches2, the
+  comparators, clock_gen, bias and ref_ladder are simulated as schematics with
+  estimated wire loads, and the core's extraction holds capacitance only.
+- The wake-up figure at slow_hot, slow_cold and fast_hot, where the density gate
+  reads too few decisions after wake-up to print one.
+- The crossings of the ranges inside CI. They were run once, outside CI.
+- The engine on gates in a simulation, and the digital supply's power.
+- Mismatch in the model. The model's parameters come from the nominal block runs at
+  each corner.

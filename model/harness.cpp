@@ -5,6 +5,8 @@
 #include "Vmodel_top.h"
 #include "verilated.h"
 
+#include "linear_solve.h"
+
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -154,31 +156,9 @@ std::vector<double> exact_taps(const Response &r) {
             a[k][TAPS] -= binomial[j] * at(r.y1, i - 1);
         }
     }
-    for (int col = 0; col < TAPS; ++col) {
-        int pivot = col;
-        for (int row = col + 1; row < TAPS; ++row) {
-            if (std::fabs(a[row][col]) > std::fabs(a[pivot][col])) {
-                pivot = row;
-            }
-        }
-        for (int m = 0; m <= TAPS; ++m) {
-            std::swap(a[col][m], a[pivot][m]);
-        }
-        if (std::fabs(a[col][col]) < 1e-12) {
-            fail("the response of y2 to t is singular, so no exact W");
-        }
-        for (int row = 0; row < TAPS; ++row) {
-            if (row != col) {
-                double factor = a[row][col] / a[col][col];
-                for (int m = col; m <= TAPS; ++m) {
-                    a[row][m] -= factor * a[col][m];
-                }
-            }
-        }
-    }
-    std::vector<double> w(TAPS);
-    for (int k = 0; k < TAPS; ++k) {
-        w[k] = a[k][TAPS] / a[k][k];
+    std::vector<double> w;
+    if (!linear_solve<TAPS>(a, w)) {
+        fail("the response of y2 to t is singular, so no exact W");
     }
     return w;
 }

@@ -22,6 +22,7 @@ namespace eval results {
         loop2       {schematic}
         comparator  {schematic}
         tsize       {schematic}
+        ratios      {capacitor netlists, core extracted}
         model       {model}
         logic       {RTL}
         flow        {routed engine}
@@ -124,7 +125,7 @@ proc results::number {value} {
         return [format %.1f $value]
     } elseif {$size >= 1} {
         return [format %.2f $value]
-    } elseif {$size >= 0.01} {
+    } elseif {$size >= 0.1} {
         return [format %.3f $value]
     }
     return [format %.4f $value]

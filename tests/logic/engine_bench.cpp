@@ -5,6 +5,8 @@
 #include "Vengine_top.h"
 #include "verilated.h"
 
+#include "../../model/linear_solve.h"
+
 #include <array>
 #include <cmath>
 #include <cstdint>
@@ -206,31 +208,9 @@ std::vector<double> exact_w(const std::vector<double> &h1, const std::vector<dou
             a[k][TAPS] -= weights[i] * at(h1, j - 1);
         }
     }
-    for (int col = 0; col < TAPS; ++col) {
-        int pivot = col;
-        for (int row = col + 1; row < TAPS; ++row) {
-            if (std::fabs(a[row][col]) > std::fabs(a[pivot][col])) {
-                pivot = row;
-            }
-        }
-        for (int m = 0; m <= TAPS; ++m) {
-            std::swap(a[col][m], a[pivot][m]);
-        }
-        if (std::fabs(a[col][col]) < 1e-12) {
-            stop("the response of y2 to t is singular");
-        }
-        for (int row = 0; row < TAPS; ++row) {
-            if (row != col) {
-                double factor = a[row][col] / a[col][col];
-                for (int m = col; m <= TAPS; ++m) {
-                    a[row][m] -= factor * a[col][m];
-                }
-            }
-        }
-    }
-    std::vector<double> w(TAPS);
-    for (int k = 0; k < TAPS; ++k) {
-        w[k] = a[k][TAPS] / a[k][k];
+    std::vector<double> w;
+    if (!linear_solve<TAPS>(a, w)) {
+        stop("the response of y2 to t is singular");
     }
     return w;
 }
