@@ -78,7 +78,8 @@ logic: rtl
 # Model
 # -----------------------------------------------------------------------------
 # The model with the calibrating and the nominal engine, for the model and
-# agreement benches. Built portable: gcc miscompiles under -march=native.
+# agreement benches, for the generic target with no tuning to the host, since gcc
+# miscompiles under host tuning on some machines.
 MODEL_SOURCES := model/mash_model.sv rtl/lms_control.sv rtl/lms_engine.sv model/model_top.sv
 
 model: build/model/harness
