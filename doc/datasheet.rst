@@ -176,7 +176,8 @@ wake reset and the first-stage density at +0.5 FS after wake-up is within 0.05 F
 is taken from three starting states (after 1 us of power-down, from a discharged macro,
 and from floating plates at vdda), and the slowest is the figure. A pd pulse shorter
 than a clock period is run as well. The table below gives the wake-up time for each
-starting state and corner, in ns, from the powercycle bench of the CI run. Where a state prints no figure, the cell says why.
+starting state and corner, in ns, from the powercycle bench of the CI run, which
+simulates the whole macro on transistors with the core extracted. Where a state prints no figure, the cell says why.
 
 .. list-table::
    :header-rows: 1
@@ -219,20 +220,21 @@ is more than 0.05 FS from the input, gives no figure, since one decision in 16 i
 already 0.0625 FS.
 
 The curve below shows the wake-up at typ after 1 us of power-down, sampled once a
-period late in phi2, from the same run.
+period late in phi2, from the same run (transistors, core extracted).
 
 .. image:: wakeup.png
 
 The engine's ready output falls with pd and rises at the 20th clk rise after pd falls,
 once the wake reset has ended and the FIR has been refilled (8 rises of wake reset,
 3 periods of pipeline lag, 8 taps and 1 period for the counter's first clock). The
-logic bench measured 247 ns from pd falling to ready at most. The taps stay frozen for
-32 periods after release.
+logic bench of the CI run measured 247 ns at most from pd falling to ready, on the
+RTL. The taps stay frozen for 32 periods after release.
 
 6 Power
 =======
 
-The table below gives the analog supply power in each mode, from the CI run. Running
+The table below gives the analog supply power in each mode, from the CI run, on
+transistors with the core extracted. Running
 is the modulator bench over its 256-cycle window at +0.5 FS, calibrating is the
 calibration bench with t_en high, and powered down is the power-cycle bench with the
 clock running. The digital supply of the engine is not simulated.

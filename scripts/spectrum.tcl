@@ -232,30 +232,25 @@ proc spectrum::finite {value} {
     return [expr {$size == $size && $size < 1e300}]
 }
 
-proc spectrum::lowest {values} {
+# Smallest or largest of a list of numbers, by the math function min or max
+proc spectrum::extreme {function values what} {
     if {[llength $values] == 0} {
-        error "no values to pick the worst of"
+        error "no values to pick the $what of"
     }
-    set worst [lindex $values 0]
+    set pick [lindex $values 0]
     foreach value $values {
         if {![finite $value]} {
             error "'$value' is not a number"
         }
-        set worst [expr {min($worst, $value)}]
+        set pick [::tcl::mathfunc::$function $pick $value]
     }
-    return $worst
+    return $pick
+}
+
+proc spectrum::lowest {values} {
+    return [extreme min $values worst]
 }
 
 proc spectrum::highest {values} {
-    if {[llength $values] == 0} {
-        error "no values to pick the peak of"
-    }
-    set best [lindex $values 0]
-    foreach value $values {
-        if {![finite $value]} {
-            error "'$value' is not a number"
-        }
-        set best [expr {max($best, $value)}]
-    }
-    return $best
+    return [extreme max $values peak]
 }
