@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # xschem keeps state under HOME, and runs that start together need their own
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists rtl logic model flow layout pex check tests signoff modulator crossings windows plots clean FORCE
+.PHONY: all netlists rtl logic model flow layout pex check tests signoff modulator crossings windows losses plots clean FORCE
 
 all: netlists rtl model layout pex
 
@@ -108,18 +108,32 @@ check: all tests signoff
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 
-modulator: netlists
+# -----------------------------------------------------------------------------
+# Runs outside CI
+# -----------------------------------------------------------------------------
+# signoff/modulator.toml names the drawn cells by their extraction, so every
+# bench of it needs the core drawn and extracted beside the leaf netlists.
+MODULATOR_BUILDS := netlists pex
+
+# Whole modulator at the typical corner
+modulator: $(MODULATOR_BUILDS)
 	signoff sim signoff/modulator.toml modulator --corner typ
 
-# The model at the corners of the OTA gain windows, three seeds each, outside CI
-windows: netlists model pex
+# The model at the corners of the OTA gain windows, three seeds each
+windows: $(MODULATOR_BUILDS) model
 	tclsh scripts/windows.tcl
 
-# Each block's shortest bench at the crossings of the ranges, outside CI
-crossings: netlists
+# Each block's shortest bench at the crossings of the ranges
+crossings: $(MODULATOR_BUILDS)
 	tclsh scripts/crossings.tcl
 
-# Datasheet curves and results table from the last sign-off run, outside CI.
+# The model at each corner with each loss removed alone, JOBS runs at once
+JOBS ?= 4
+
+losses: $(MODULATOR_BUILDS) model
+	JOBS=$(JOBS) tclsh scripts/losses.tcl
+
+# Datasheet curves and results table from the last sign-off run.
 # matplotlib comes from the distribution's python3-matplotlib.
 PLOT_PYTHON ?= /usr/bin/python3
 RUN         ?= build/signoff

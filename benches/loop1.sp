@@ -164,17 +164,17 @@ let cm_loop_mhz = fu_cm/1e6
 print pm_diff_deg pm_cm_deg gbw_mhz beta loop_mhz cm_loop_mhz
 
 * -----------------------------------------------------------------------------
-* Gain at the swing extremes
+* Gain against output swing
 * -----------------------------------------------------------------------------
-* An input offset on the ties sets the output differential to +-0.57 V
-* (0.285 V per side). Secant steps on op find it, and the gain is read as at
-* the centre. The search state lives in variables, since every op opens a
-* plot of its own.
+* An input offset on the ties sets the output differential to +-0.3 and
+* +-0.6 V (0.15 and 0.30 V per side, the last the 0 dBFS peak of v1). Secant
+* steps on op find each point, and the gain is read as at the centre. The
+* search state lives in variables, since every op opens a plot of its own.
 alter vprobep ac = 1
 alter vproben ac = -1
-foreach sign 1 -1
-  let start = $sign*0.57/14
-  set target   = "$sign*0.57"
+foreach point 0.3 -0.3 0.6 -0.6
+  let start = $point/14
+  set target   = "$point"
   set x0       = 0
   set y0       = 0
   set x1       = "$&start"
@@ -201,14 +201,37 @@ foreach sign 1 -1
     ac dec 20 1e4 1e6
     let aol_db = db((v(outp) - v(outn))/(v(sp) - v(sn)))
     meas ac swing_gain_db find aol_db at=1e4
-    if $sign > 0
-      let dc_gain_hi_db = swing_gain_db
-      print dc_gain_hi_db
-    else
-      let dc_gain_lo_db = swing_gain_db
-      print dc_gain_lo_db
+    if $point > 0.45
+      let gain_hi_far_db = swing_gain_db
+      set hi_far = "$&swing_gain_db"
+      print gain_hi_far_db
+    end
+    if $point > 0
+      if $point < 0.45
+        let gain_hi_near_db = swing_gain_db
+        print gain_hi_near_db
+      end
+    end
+    if $point < 0
+      if $point > -0.45
+        let gain_lo_near_db = swing_gain_db
+        print gain_lo_near_db
+      end
+    end
+    if $point < -0.45
+      let gain_lo_far_db = swing_gain_db
+      set lo_far = "$&swing_gain_db"
+      print gain_lo_far_db
     end
   end
 end
+
+* Drop from the centre to the worse far point
+if $lo_far < $hi_far
+  let gain_drop_db = ac1.dc_gain_db - $lo_far
+else
+  let gain_drop_db = ac1.dc_gain_db - $hi_far
+end
+print gain_drop_db
 .endc
 .end

@@ -228,14 +228,31 @@ extern "C" double model_parameter(const char *name) {
     return parameter(name);
 }
 
+// Every record of both tones at every level, level k read as level_k
+void sweep(Bench &bench, const std::vector<double> &taps, const std::string &folder) {
+    int length = static_cast<int>(parameter("record_length"));
+    int settle = static_cast<int>(parameter("record_settle"));
+    int levels = static_cast<int>(parameter("level_count"));
+    for (const char *tone : {"bin_high", "bin_low"}) {
+        int bin = static_cast<int>(parameter(tone));
+        for (int k = 0; k < levels; ++k) {
+            double level = parameter("level_" + std::to_string(k));
+            char name[128];
+            std::snprintf(name, sizeof name, "%s/record_%d_%d.txt", folder.c_str(), bin, k);
+            record(bench, taps, name, bin, level, length, settle);
+        }
+    }
+}
+
 // -----------------------------------------------------------------------------
 // Runs
 // -----------------------------------------------------------------------------
-// harness PARAMETERS FOLDER sweep     calibrate, then sweep both tones
-// harness PARAMETERS FOLDER dc INPUT  first-stage bits at a DC input
+// harness PARAMETERS FOLDER sweep         calibrate, then sweep both tones
+// harness PARAMETERS FOLDER uncalibrated  sweep both tones on the nominal taps
+// harness PARAMETERS FOLDER dc INPUT      first-stage bits at a DC input
 int main(int argc, char **argv) {
     if (argc < 4) {
-        fail("usage: harness PARAMETERS FOLDER sweep | dc INPUT");
+        fail("usage: harness PARAMETERS FOLDER sweep | uncalibrated | dc INPUT");
     }
     read_parameters(argv[1]);
     std::string folder = argv[2];
@@ -266,6 +283,13 @@ int main(int argc, char **argv) {
         std::fclose(file);
         return 0;
     }
+    if (mode == "uncalibrated") {
+        std::vector<double> nominal(TAPS, 0.0);
+        nominal[0] = 1.0;
+        nominal[1] = -1.0;
+        sweep(bench, nominal, folder);
+        return 0;
+    }
     if (mode != "sweep") {
         fail("unknown mode " + mode);
     }
@@ -294,20 +318,6 @@ int main(int argc, char **argv) {
     }
     std::fclose(file);
 
-    // Sweep
-    int length = static_cast<int>(parameter("record_length"));
-    int settle = static_cast<int>(parameter("record_settle"));
-    int levels = static_cast<int>(parameter("level_count"));
-    double first = parameter("level_first_dbfs");
-    double step = parameter("level_step_db");
-    for (const char *tone : {"bin_high", "bin_low"}) {
-        int bin = static_cast<int>(parameter(tone));
-        for (int k = 0; k < levels; ++k) {
-            double level = first + k * step;
-            char name[128];
-            std::snprintf(name, sizeof name, "%s/record_%d_%d.txt", folder.c_str(), bin, k);
-            record(bench, response.exact, name, bin, level, length, settle);
-        }
-    }
+    sweep(bench, response.exact, folder);
     return 0;
 }

@@ -16,8 +16,8 @@ namespace eval model {
     # physical constants
     variable boltzmann 1.380649e-23
 
-    # swing of the loop benches' extreme points, differential
-    variable swing1_v 0.57
+    # swing of the loop benches' far points, differential
+    variable swing1_v 0.6
     variable swing2_v 0.1
     variable full_scale_v 0.6
 
@@ -26,15 +26,25 @@ namespace eval model {
         calibrate_cycles 4194304
         record_length    65536
         record_settle    2048
-        level_count      12
-        level_first_dbfs -6.0
-        level_step_db    0.5
         bin_high         901
         bin_low          245
         band_bin         1024
         sfdr_level_dbfs  -1.0
         dc_skip          34
         dc_count         256
+    }
+
+    # input levels in dBFS, finer towards full scale where the peaks lie
+    variable levels {}
+    for {set level -6.0} {$level < -1.9} {set level [expr {$level + 0.5}]} {
+        lappend levels $level
+    }
+    for {set level -1.75} {$level < 0.1} {set level [expr {$level + 0.25}]} {
+        lappend levels $level
+    }
+    dict set settings level_count [llength $levels]
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        dict set settings level_$k [lindex $levels $k]
     }
 }
 
@@ -297,9 +307,10 @@ proc model::block_parameters {folder} {
 
     # OTA gains and feedback factors
     set loop1 [printed [simulate $blocks loop1 [assemble "loop1 for the model" [deck_body loop1]]]]
-    need $loop1 {op_converged dc_gain_db dc_gain_hi_db dc_gain_lo_db beta} loop1
+    set profile {op_converged dc_gain_db gain_lo_far_db gain_lo_near_db gain_hi_near_db gain_hi_far_db beta}
+    need $loop1 $profile loop1
     set loop2 [printed [simulate $blocks loop2 [assemble "loop2 for the model" [deck_body loop2]]]]
-    need $loop2 {op_converged dc_gain_db dc_gain_hi_db dc_gain_lo_db beta} loop2
+    need $loop2 $profile loop2
 
     # t referred to comparator 1, with its sign
     set tsize [printed [simulate $blocks tsize [assemble "tsize for the model" [deck_body tsize]]]]
@@ -340,16 +351,14 @@ proc model::block_parameters {folder} {
     set noise_cs1 [expr {sqrt(4.0 * $kt / $cs1)}]
     set noise_c2 [expr {sqrt(4.0 * $kt * ($c2a + $c2b + $c2d)) / $cf2}]
 
-    return [dict create \
-        full_scale_v $full_scale_v \
-        gain1_mid    [gain [dict get $loop1 dc_gain_db]] \
-        gain1_hi     [gain [dict get $loop1 dc_gain_hi_db]] \
-        gain1_lo     [gain [dict get $loop1 dc_gain_lo_db]] \
-        swing1_v     $swing1_v \
-        gain2_mid    [gain [dict get $loop2 dc_gain_db]] \
-        gain2_hi     [gain [dict get $loop2 dc_gain_hi_db]] \
-        gain2_lo     [gain [dict get $loop2 dc_gain_lo_db]] \
-        swing2_v     $swing2_v \
+    set parameters [dict create full_scale_v $full_scale_v swing1_v $swing1_v swing2_v $swing2_v]
+    foreach stage {1 2} loop [list $loop1 $loop2] {
+        dict set parameters gain${stage}_mid [gain [dict get $loop dc_gain_db]]
+        foreach point {lo_far lo_near hi_near hi_far} {
+            dict set parameters gain${stage}_$point [gain [dict get $loop gain_${point}_db]]
+        }
+    }
+    return [dict merge $parameters [dict create \
         r1           $r1 \
         c1           $c1 \
         r2a          $r2a \
@@ -367,7 +376,15 @@ proc model::block_parameters {folder} {
         cf2_f        $cf2 \
         settle_ns    $settle_ns \
         phase_ns     [expr {$phase * 1e9}] \
-        rppd_noise_ratio $rppd_ratio]
+        rppd_noise_ratio $rppd_ratio]]
+}
+
+# Stage-1 gain and leak at the centre gain, g1 = r1 / (1 + (1 + r1 + c1)/A1)
+# and eps1 = 1 - p1 = (r1/A1) / (1 + (1 + r1 + c1)/A1)
+proc model::stage1 {parameters} {
+    dict with parameters {}
+    set load [expr {1.0 + (1.0 + $r1 + $c1) / $gain1_mid}]
+    return [dict create g1 [expr {$r1 / $load}] eps1 [expr {$r1 / $gain1_mid / $load}]]
 }
 
 # The lag from a decision's t to the engine's registered word, measured in
@@ -422,7 +439,7 @@ proc model::sweep {folder parameters {columns {cal nominal}}} {
     foreach tone {bin_high bin_low} {
         set bin [expr {int([dict get $merged $tone])}]
         for {set k 0} {$k < [dict get $merged level_count]} {incr k} {
-            set level [expr {[dict get $merged level_first_dbfs] + $k * [dict get $merged level_step_db]}]
+            set level [dict get $merged level_$k]
             set path [file join $work record_${bin}_$k.txt]
             foreach column $columns {
                 set index [lsearch -exact {cal nominal exact} $column]
@@ -441,37 +458,46 @@ proc model::sweep {folder parameters {columns {cal nominal}}} {
     return $results
 }
 
-# Peak SNDR over level for one tone and one set of taps
+# Peak SNDR over level for one tone and one set of taps, with its level
 proc model::peak {results tone column} {
     set values {}
+    set levels {}
     dict for {level figures} [dict get $results $tone $column] {
         lappend values [dict get $figures sndr_db]
+        lappend levels $level
     }
-    return [spectrum::highest $values]
+    set best [spectrum::highest $values]
+    return [list $best [lindex $levels [lsearch -exact -real $values $best]]]
 }
 
+# The worse tone sets each figure; each tone's peaks are kept with their levels
 proc model::bench_figures {results sfdr_level} {
     set cal {}
     set uncal {}
     set gain {}
     set sfdr {}
-    foreach tone {bin_high bin_low} {
-        set best_cal [peak $results $tone cal]
-        set best_uncal [peak $results $tone nominal]
+    set peaks [dict create]
+    foreach tone {bin_high bin_low} name {high low} {
+        lassign [peak $results $tone cal] best_cal cal_level
+        lassign [peak $results $tone nominal] best_uncal uncal_level
         lappend cal $best_cal
         lappend uncal $best_uncal
         lappend gain [expr {$best_cal - $best_uncal}]
+        dict set peaks peak_cal_${name}_db $best_cal
+        dict set peaks peak_cal_${name}_dbfs $cal_level
+        dict set peaks peak_uncal_${name}_db $best_uncal
+        dict set peaks peak_uncal_${name}_dbfs $uncal_level
         set levels [dict get $results $tone cal]
         if {![dict exists $levels $sfdr_level]} {
             error "no record at $sfdr_level dBFS for the SFDR"
         }
         lappend sfdr [dict get $levels $sfdr_level sfdr_dbc]
     }
-    return [dict create \
+    return [dict merge $peaks [dict create \
         sndr_cal_db   [spectrum::lowest $cal] \
         sndr_uncal_db [spectrum::lowest $uncal] \
         sndr_gain_db  [spectrum::lowest $gain] \
-        sfdr_dbc      [spectrum::lowest $sfdr]]
+        sfdr_dbc      [spectrum::lowest $sfdr]]]
 }
 
 # SNDR against input level for the datasheet, both tones
@@ -486,7 +512,7 @@ proc model::write_table {path results parameters} {
         [expr {80.0 * $high / $length}] [expr {80.0 * $low / $length}]]
     puts $stream "level_dbfs,cal_high_db,uncal_high_db,cal_low_db,uncal_low_db"
     dict for {level figures} [dict get $results bin_high cal] {
-        puts $stream [format "%.1f,%.2f,%.2f,%.2f,%.2f" $level \
+        puts $stream [format "%.2f,%.2f,%.2f,%.2f,%.2f" $level \
             [dict get $figures sndr_db] \
             [dict get $results bin_high nominal $level sndr_db] \
             [dict get $results bin_low cal $level sndr_db] \
@@ -516,6 +542,9 @@ proc model::main {} {
 
     foreach name {r1 r2a r2b r2d c1 c2 settle1 noise_ota1_v noise_ota2_v rppd_noise_ratio} {
         puts [format "%s = %.6g" $name [dict get $parameters $name]]
+    }
+    dict for {name value} [stage1 $parameters] {
+        puts [format "%s = %.6g" $name $value]
     }
     set taps [read_text [file join $folder model model_taps.txt] taps]
     check_lag $taps [read_text [file join $model::root rtl lms_engine.sv] engine]

@@ -81,7 +81,7 @@ proc windows::main {runs} {
             set parameters $base
             set scale1 [expr {$gain / [dict get $base gain1_mid]}]
             set scale2 [expr {$lowest / [dict get $base gain2_mid]}]
-            foreach side {mid hi lo} {
+            foreach side {lo_far lo_near mid hi_near hi_far} {
                 dict set parameters gain1_$side [expr {[dict get $base gain1_$side] * $scale1}]
                 dict set parameters gain2_$side [expr {[dict get $base gain2_$side] * $scale2}]
             }

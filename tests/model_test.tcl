@@ -80,6 +80,101 @@ check sfdr_level_missing [fails {model::bench_figures [sweep_results {62 61} {62
     "no record at -0.5 dBFS*"]
 
 # -----------------------------------------------------------------------------
+# Peak levels
+# -----------------------------------------------------------------------------
+proc level_results {values} {
+    set results [dict create]
+    foreach level {-1.0 -0.75 -0.5} value $values {
+        dict set results bin_high cal $level [dict create sndr_db $value sfdr_dbc 70]
+        dict set results bin_low cal $level [dict create sndr_db [expr {$value - 1}] sfdr_dbc 70]
+        dict set results bin_high nominal $level [dict create sndr_db [expr {$value - 8}] sfdr_dbc 60]
+        dict set results bin_low nominal $level [dict create sndr_db [expr {$value - 9}] sfdr_dbc 60]
+    }
+    return $results
+}
+set figures [model::bench_figures [level_results {61.0 62.5 61.9}] -1.0]
+check peak_level_inside [near [dict get $figures peak_cal_high_dbfs] -0.75 1e-9] $figures
+check peak_value_inside [near [dict get $figures peak_cal_high_db] 62.5 1e-9] $figures
+check peak_level_low_tone [near [dict get $figures peak_uncal_low_dbfs] -0.75 1e-9] $figures
+set figures [model::bench_figures [level_results {61.9 61.0 62.5}] -1.0]
+check peak_level_top [near [dict get $figures peak_cal_low_dbfs] -0.5 1e-9] $figures
+set figures [model::bench_figures [level_results {62.5 61.0 61.9}] -1.0]
+check peak_level_bottom [near [dict get $figures peak_cal_high_dbfs] -1.0 1e-9] $figures
+
+check levels_reach_full_scale [near [lindex $model::levels end] 0.0 1e-9] $model::levels
+check levels_fine_at_top [near [expr {[lindex $model::levels end] - [lindex $model::levels end-1]}] 0.25 1e-9]
+check levels_coarse_at_bottom [near [expr {[lindex $model::levels 1] - [lindex $model::levels 0]}] 0.5 1e-9]
+
+# -----------------------------------------------------------------------------
+# Stage-1 gain and leak
+# -----------------------------------------------------------------------------
+set stage [model::stage1 [dict create r1 0.5 c1 0.7 gain1_mid 14.0]]
+check g1_known  [near [dict get $stage g1] [expr {0.5 / (1.0 + 2.2 / 14.0)}] 1e-12] $stage
+check eps1_known [near [dict get $stage eps1] [expr {0.5 / 14.0 / (1.0 + 2.2 / 14.0)}] 1e-12] $stage
+
+# -----------------------------------------------------------------------------
+# Model noise floor against the hand value
+# -----------------------------------------------------------------------------
+# Ideal blocks and nominal taps, with kT/C and OTA noise scaled up until they
+# stand about 15 dB over the quantisation noise at -6 dBFS. kT/C is 4kT/Cs1
+# of a Cs1 of 0.4 fF. The OTA term on v1 is r1 beta times the output noise,
+# so its share at the input is beta times it.
+set harness [file join $root build model harness]
+set ideal {
+    record_length 65536  record_settle 2048  bin_high 901  bin_low 245  band_bin 1024
+    level_count 1  level_0 -6.0  calibrate_cycles 4096  dc_skip 34  dc_count 256
+    full_scale_v 0.6  swing1_v 0.6  swing2_v 0.1  t_size_v 0.167  seed 1
+    gain1_lo_far 1e6  gain1_lo_near 1e6  gain1_mid 1e6  gain1_hi_near 1e6  gain1_hi_far 1e6
+    gain2_lo_far 1e6  gain2_lo_near 1e6  gain2_mid 1e6  gain2_hi_near 1e6  gain2_hi_far 1e6
+    r1 0.5  c1 0.5  r2a 0.125  r2b 0.0625  r2d 0.0625  c2 0.0  settle1 0.0
+    noise_c2_v 0.0  noise_ota2_v 0.0
+}
+
+# Measured SNDR of one tone on the nominal taps
+proc noise_sndr {harness parameters bin} {
+    set folder [scratch]
+    set lines {}
+    dict for {name value} $parameters {
+        lappend lines "$name $value"
+    }
+    write [file join $folder params.txt] [join $lines "\n"]
+    exec $harness [file join $folder params.txt] $folder uncalibrated
+    set record [spectrum::read_column [file join $folder record_${bin}_0.txt] 1 65536]
+    return [dict get [spectrum::figures $record $bin 1024] sndr_db]
+}
+
+# In-band share of white noise per sample: 1017 bins of 32768 (DC and tone bins out)
+proc hand_sndr {sigma_v} {
+    set in_band [expr {2.0 * (1024 - 2 - 5) / 65536.0}]
+    set noise [expr {pow($sigma_v / 0.6, 2) * $in_band}]
+    return [expr {10.0 * log10(0.125 / $noise)}]
+}
+
+set cs1 0.4e-15
+set kt_v [expr {sqrt(4.0 * 1.380649e-23 * 300.0 / $cs1)}]
+set ota_v [expr {2.0 * $kt_v}]
+set beta [expr {1.0 / (1.0 + 0.5 + 0.5)}]
+if {![file executable $harness]} {
+    check noise_floor_harness 0 "no model build at $harness"
+} else {
+    set both [dict merge $ideal [dict create noise_cs1_v $kt_v noise_ota1_v $ota_v]]
+    set hand [hand_sndr [expr {hypot($kt_v, $beta * $ota_v)}]]
+    foreach bin {245 901} {
+        set measured [noise_sndr $harness $both $bin]
+        check noise_floor_bin$bin [near $measured $hand 1.0] "$measured dB against $hand dB"
+    }
+
+    set single [noise_sndr $harness [dict merge $ideal [dict create noise_cs1_v 0.0 noise_ota1_v $ota_v]] 245]
+    set double [noise_sndr $harness [dict merge $ideal [dict create noise_cs1_v 0.0 \
+        noise_ota1_v [expr {2.0 * $ota_v}]]] 245]
+    check noise_ota_doubled [near [expr {$single - $double}] 6.02 0.5] "$single dB and $double dB"
+    check noise_ota_hand [near $single [hand_sndr [expr {$beta * $ota_v}]] 1.0] "$single dB"
+
+    set missing [dict remove $both noise_ota1_v]
+    check noise_parameter_missing [fails {noise_sndr $harness $missing 245} "*no value for noise_ota1_v*"]
+}
+
+# -----------------------------------------------------------------------------
 # Agreement: bits of a transistor run
 # -----------------------------------------------------------------------------
 proc macro_case {pattern} {
