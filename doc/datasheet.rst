@@ -275,13 +275,26 @@ a switched-capacitor integrator with finite gain, each OTA's gain as a function 
 output swing, the first integrator's incomplete settling, the capacitor ratios read
 from the netlists, the summing-node parasitics taken from the loop benches' feedback
 factor, and the size of t. Its parameters come from block runs at the same corner
-(loop1, loop2, integrator, tsize, two .noise runs and the capacitor netlists). Sampled
-kT/C noise of Cs1 and of the stage-2 sampling capacitors, and OTA noise sized from the
-.noise runs, come from a seeded generator. ngspice has no periodic noise analysis, so
-this noise is an estimate. Calibration runs for 2^22 periods with the input on vcm,
-then a coherent tone near 1.1 MHz and again near 300 kHz is swept from -6 to
--0.5 dBFS in 0.5 dB steps, and each record of 65,536 outputs is read through a Hann
-window over the 1.25 MHz band.
+(loop1, loop2, integrator, tsize, two .noise runs and the capacitor netlists). Each
+OTA's gain is measured at the centre and at half and all of its swing either way
+(+-0.3 and +-0.6 V differential for OTA1, the last the 0 dBFS peak of v1), and the
+model interpolates linearly between those points.
+
+Sampled kT/C noise of Cs1 and of the stage-2 sampling capacitors, and OTA noise sized
+from the .noise runs, come from a seeded generator. The .noise run gives each OTA's
+output noise n in its integrate-phase loop. When the integrate phase ends, the OTA
+holds its summing node at minus its input noise, beta n, and the input capacitors
+leave with their share of that charge, so the model keeps r beta n on the integrator
+output from one period to the next (r the ratio of the input capacitors to the
+feedback capacitor). The output noise n itself is added only to what comparator 1,
+comparator 2 and the stage-2 sampling capacitor read in that period. ngspice has no
+periodic noise analysis, so this noise is an estimate.
+
+Calibration runs for 2^22 periods with the input on vcm. A coherent tone near
+1.1 MHz and again near 300 kHz is then swept from -6 to -2 dBFS in 0.5 dB steps and
+from -1.75 to 0 dBFS in 0.25 dB steps, and each record of 65,536 outputs is read
+through a Hann window over the 1.25 MHz band. The peak of each tone is the highest
+SNDR over the sweep, and the bench prints its level.
 
 The table below gives the peak figures at each corner, from the CI run. Each is the
 worse of the two tones.
@@ -430,7 +443,8 @@ slack of 1.19 ns and a worst hold slack of 0.091 ns over both corners.
 
 - Noise in the transient runs. The model's noise is an estimate from .noise runs of
   the loop circuits, since ngspice has no periodic noise analysis and its devices are
-  silent in transient.
+  silent in transient. The model holds the part of the OTA noise that the input
+  capacitors take from the summing node (section 7).
 - Extraction of anything but the core. ota2, cap_array2, sc_switches2, the
   comparators, clock_gen, bias and ref_ladder are simulated as schematics with
   estimated wire loads, and the core's extraction holds capacitance only.

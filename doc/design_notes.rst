@@ -607,3 +607,282 @@ placement density 0.45 cut that to 1,939 markers and 46.3 CPU minutes. Core
 utilisation 30% with placement density 0.40 and the wider stripe pitch cut it to
 1,925 markers, 453 after the second iteration, and 42.3 CPU minutes, with setup slack
 1.19 ns, hold slack 0.091 ns and no violation left. That setting is kept.
+
+1.57 OTA noise held in full on the integrator output
+----------------------------------------------------
+
+The model added each OTA's whole output noise from its .noise run (0.21 to 0.28 mV
+for OTA1) to v1 every period, as an error that persists. When the integrate phase
+ends, the OTA holds its summing node at minus its input noise, beta n for an output
+noise n, and the input capacitors leave with their share of that charge. So v1 keeps
+r1 beta n (0.23 n at typ) from one period to the next, and n itself reaches only that
+period's comparator decision and stage-2 sample. Referred to the input, the model's
+OTA1 term was 0.56 mV a sample at typ against the 0.2 mV of Cs1's kT/C, about 13 dB
+too much in power. The model now keeps r beta n on each integrator output and adds n,
+drawn afresh, to what each comparator and the stage-2 sampling capacitor read. A test
+with ideal blocks and noise alone (tests/model_test.tcl) reads the in-band floor
+within 1 dB of the hand value from 4kT/Cs1 and the OTA term, and 5.9 dB lower when
+the OTA term is doubled with kT/C off.
+
+1.58 Peak assumed at the top of the sweep
+-----------------------------------------
+
+The model bench swept from -6 to -0.5 dBFS and took the highest SNDR as the peak,
+while the calibrated SNDR at typ still rose at -0.5 dBFS. The sweep now reaches
+0 dBFS, in 0.25 dB steps above -2 dBFS, and the bench prints the level of each tone's
+calibrated and uncalibrated peak. In the model runs of design note 1.60, as is, the calibrated
+peaks lie between -1.25 and 0 dBFS, and five of the eight sit at -0.25 or 0 dBFS.
+
+1.59 OTA1 gain beyond the measured swing
+----------------------------------------
+
+loop1 read OTA1's gain at the centre and at +-0.57 V differential, and the model
+carried a quadratic through those three points out to the 0 dBFS swing of +-0.6 V.
+loop1 now reads the gain at +-0.3 and +-0.6 V differential (0.15 and 0.30 V a side),
+loop2 at +-0.05 and +-0.1 V, and the model interpolates linearly between the five
+points of each. The table below gives OTA1's gain from the loop1 runs of
+`make losses` (core extracted). loop1 also prints gain_drop_db, the drop from the
+centre to the worse far point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Centre
+     - At +-0.3 V differential
+     - At +-0.6 V differential
+     - Drop at +-0.6 V
+   * - typ
+     - 23.19 dB
+     - 22.85 dB
+     - 14.73 dB
+     - 8.47 dB
+   * - slow_hot
+     - 21.88 dB
+     - 20.64 dB
+     - 7.85 dB
+     - 14.03 dB
+   * - slow_cold
+     - 23.55 dB
+     - 23.20 dB
+     - 21.17 dB
+     - 2.38 dB
+   * - fast_hot
+     - 21.82 dB
+     - 14.66 dB
+     - 5.08 dB
+     - 16.74 dB
+
+OTA2 drops 0.07 to 0.22 dB at +-0.1 V.
+
+1.60 Loss table and OTA1's targets
+----------------------------------
+
+`make losses` runs the model bench at each corner through signoff sim (core
+extracted), then the model with each loss removed alone and with all removed, with
+the capacitors as drawn and again with C2b/C2a set to each run's g1. The noise is
+removed whole (kT/C and OTA). Gain swing means each OTA's gain held at its centre
+value over the swing. The parasitics c1 and c2 are removed at the corner's own leak,
+eps = r / (A + 1 + r + c), so each gain point rises by the c that leaves. Settling
+means settle1 set to 0. Each figure is one record at seed 1, and build/losses/losses.csv
+holds the whole table. The table below gives the calibrated peak SNDR in dB, worse
+tone, with the capacitors as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - eps1
+     - As is
+     - No noise
+     - No gain swing
+     - No c1, c2
+     - No settling
+     - All removed
+   * - typ
+     - 0.0298
+     - 61.43
+     - 61.39
+     - 61.79
+     - 62.22
+     - 61.77
+     - 62.66
+   * - slow_hot
+     - 0.0343
+     - 60.91
+     - 60.49
+     - 61.33
+     - 60.90
+     - 61.23
+     - 62.21
+   * - slow_cold
+     - 0.0290
+     - 62.25
+     - 60.62
+     - 62.22
+     - 62.71
+     - 61.96
+     - 62.75
+   * - fast_hot
+     - 0.0339
+     - 59.20
+     - 58.92
+     - 61.22
+     - 59.59
+     - 58.85
+     - 61.81
+
+The gain from calibration, in dB, for the same runs is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - As is
+     - No noise
+     - No gain swing
+     - No c1, c2
+     - No settling
+     - All removed
+   * - typ
+     - 7.35
+     - 7.28
+     - 8.34
+     - 8.69
+     - 7.63
+     - 9.54
+   * - slow_hot
+     - 8.20
+     - 8.33
+     - 7.60
+     - 8.22
+     - 7.89
+     - 9.14
+   * - slow_cold
+     - 7.73
+     - 6.64
+     - 8.21
+     - 8.89
+     - 7.63
+     - 9.32
+   * - fast_hot
+     - 7.52
+     - 8.70
+     - 7.32
+     - 9.19
+     - 7.41
+     - 8.27
+
+With C2b/C2a matched to g1 (0.417 to 0.436 of C2a, against the drawn 0.5) the
+calibrated peak reads 61.34, 62.33, 62.59 and 60.86 dB as is, and 62.32, 63.48, 63.65
+and 62.36 dB with all removed, at typ, slow_hot, slow_cold and fast_hot. The matched
+ratio raises the figure as is by 0.8 dB on average over the corners (-0.1 to +1.7 dB).
+
+One record scatters by about 0.5 dB. Seeds 2 and 3 of the matched runs as is read
+61.90 and 62.66 dB at typ where seed 1 read 61.34 dB, a standard deviation of 0.2 to
+0.66 dB over the corners. A single removal that moves a figure by less than about
+0.7 dB is therefore not resolved, and the table is read for its larger steps.
+
+- The gain swing is the largest loss at the hot corners, where OTA1 drops 14 to 17 dB
+  at +-0.6 V (design note 1.59). Holding the gain at its centre raises fast_hot from
+  59.20 to 61.22 dB.
+- The summing-node parasitics cost up to 0.8 dB with the drawn ratio (typ). Once
+  C2b/C2a is matched, removing them moves the figure by -0.5 to +1.0 dB, within the
+  scatter, so c1 costs no SNDR that the table resolves, and its target is the one
+  that settling needs.
+- Removing the noise lowers the figure at every corner, by up to 1.6 dB at
+  slow_cold, since the noise dithers the idle tones of the one-bit loops. The noise
+  costs nothing that the table resolves, and neither does settling, which moves the
+  figure by -0.35 to +0.34 dB.
+- With every loss removed the leak alone leaves 61.8 to 62.8 dB as drawn and 62.3 to
+  63.7 dB matched. That is the ceiling of the calibrated row at the present leak.
+
+The plan's reading holds. With C2b/C2a matched and a drop of 1 dB, the runs with
+OTA1's centre gain set to 11, 12, 13, 14 and 16 V/V read a calibrated peak between
+62.0 and 63.2 dB at every corner with no trend in the gain, while the gain from
+calibration falls with it (at typ 9.18, 8.86, 8.42, 7.72 and 7.50 dB). The calibrated
+row is set by the losses beyond the leak and the gain row by the leak. The same runs
+with drops of 0.5, 1 and 2 dB at the measured centre gain read 62.07 to 63.04 dB, so a
+drop of up to 2 dB is not resolved against the scatter, and 1 dB is kept as the
+target.
+
+The window runs at 11 and 12 V/V were repeated with seeds 2 and 3
+(`tclsh scripts/losses.tcl one build/losses/model/spec/model/CORNER window11 matched
+FOLDER SEED`). The table below gives the means over the three seeds, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated, 11 V/V
+     - Gain, 11 V/V
+     - Calibrated, 12 V/V
+     - Gain, 12 V/V
+     - Calibrated, as is
+     - Gain, as is
+   * - typ
+     - 62.59
+     - 9.18
+     - 62.56
+     - 8.86
+     - 61.97
+     - 7.52
+   * - slow_hot
+     - 62.35
+     - 8.98
+     - 62.32
+     - 9.16
+     - 61.97
+     - 8.32
+   * - slow_cold
+     - 62.60
+     - 9.54
+     - 62.80
+     - 9.48
+     - 62.90
+     - 8.00
+   * - fast_hot
+     - 62.60
+     - 10.04
+     - 62.37
+     - 8.76
+     - 60.63
+     - 8.35
+
+The lowest single record at 11 V/V reads 62.17 dB calibrated and 8.45 dB of gain, and
+at 12 V/V 61.87 dB and 8.06 dB, both at typ. The targets for OTA1 and the first
+integrator are therefore the following.
+
+- OTA1's centre gain 20.7 to 21.7 dB (10.8 to 12.2 V/V), which at c1 of about 0.7
+  is eps1 of 0.035 to 0.038. The window moves down from 22.5 to 23.5 dB and keeps its
+  width. It stays above 20 dB.
+- A drop of at most 1 dB from the centre gain at +-0.30 V a side, at every corner.
+- C2b/C2a equal to g1 at the window centre, about 0.42 (g1 = r1 / (1 + (1 + r1 + c1) /
+  A1) with A1 = 11.5 V/V and c1 = 0.7), within 2%.
+- c1 as small as settling needs, since with the ratio matched it costs no SNDR that
+  the table resolves.
+
+At these targets the three-seed means leave 0.98 to 2.04 dB on the gain row at 11 V/V
+and 0.76 to 1.48 dB at 12 V/V, but only 0.32 to 0.80 dB on the calibrated row, whose
+ceiling with every loss removed is 62.3 to 63.7 dB at seed 1. The 0.5 dB margin on the
+calibrated row at every corner is therefore not reached by OTA1's targets alone. It
+is reached at typ, slow_cold and fast_hot at 11 V/V (0.59 to 0.60 dB) and missed at
+slow_hot (0.35 dB).
+
+1.61 SFDR level missing in the loss runs
+----------------------------------------
+
+The first run of scripts/losses.tcl failed in every variant with "no record at -1.0 dBFS for
+the SFDR". The variants read their levels back from the corner's parameter file,
+which writes -1.0 as -1, and the level was looked up as a dictionary key. The bench
+now finds the SFDR record by comparing the levels as numbers, and a test holds the
+case.
+
+1.62 make modulator on a fresh clone
+------------------------------------
+
+On a fresh clone `make modulator` stopped at once with "there is no file
+build/pex/bootstrap_switch.spice", since signoff/modulator.toml names the drawn cells'
+extraction and the target built only the leaf netlists. The targets that run a bench
+of signoff/modulator.toml (modulator, crossings, windows and losses) now build the
+drawn core and its extraction first.

@@ -8,6 +8,10 @@ source [file join [file dirname [file normalize [info script]]] model_bench.tcl]
 namespace eval losses {
     variable corners  {typ slow_hot slow_cold fast_hot}
     variable removals {none noise swing parasitic settling all}
+
+    # OTA1 centre gains and drops at the far points for its targets, in V/V
+    # and dB, each with C2b/C2a matched
+    variable targets  {drop0.5 drop1 drop2 window11 window12 window13 window14 window16}
     variable folder   [file join $model::root build losses]
     variable config   [file join $model::root signoff modulator.toml]
 }
@@ -53,8 +57,28 @@ proc losses::remove {parameters removal} {
             }
         }
         default {
-            error "no loss named $removal"
+            if {[regexp {^drop([0-9.]+)$} $removal -> drop]} {
+                set parameters [drop_profile $parameters $drop]
+            } elseif {[regexp {^window([0-9.]+)$} $removal -> centre]} {
+                dict set parameters gain1_mid $centre
+                set parameters [drop_profile $parameters 1.0]
+            } else {
+                error "no loss named $removal"
+            }
         }
+    }
+    return $parameters
+}
+
+# OTA1's gain profile with a drop of so many dB at the far points and a
+# quarter of it at the near ones, as a parabola in dB would give
+proc losses::drop_profile {parameters drop} {
+    set mid [dict get $parameters gain1_mid]
+    foreach point {lo_far hi_far} {
+        dict set parameters gain1_$point [expr {$mid * pow(10.0, -$drop / 20.0)}]
+    }
+    foreach point {lo_near hi_near} {
+        dict set parameters gain1_$point [expr {$mid * pow(10.0, -$drop / 80.0)}]
     }
     return $parameters
 }
@@ -69,17 +93,13 @@ proc losses::match_ratio {parameters} {
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-proc losses::read_parameters {run} {
-    set parameters [dict create]
-    foreach {name value} [regexp -all -inline {\S+} [read_text [file join $run model model_params.txt] parameters]] {
-        dict set parameters $name $value
+# One variant of one corner's model run, in a folder of its own, with the
+# run's own seed or the one given
+proc losses::one {run removal ratio work {seed ""}} {
+    set parameters [remove [model::run_parameters $run] $removal]
+    if {$seed ne ""} {
+        dict set parameters seed $seed
     }
-    return $parameters
-}
-
-# One variant of one corner's model run, in a folder of its own
-proc losses::one {run removal ratio work} {
-    set parameters [remove [read_parameters $run] $removal]
     if {$ratio eq "matched"} {
         set parameters [match_ratio $parameters]
     }
@@ -95,31 +115,37 @@ proc losses::one {run removal ratio work} {
     file delete -force [file join $work model]
 }
 
-proc losses::signoff_sim {corner} {
+# The model bench at every corner in one call, which runs the corners side by side
+proc losses::signoff_sim {} {
     variable folder
     variable config
-    set out [file join $folder model_$corner]
+    variable corners
+    set out [file join $folder model]
     file delete -force $out
-    if {[catch {exec -ignorestderr signoff sim $config model --corner $corner --samples 0 --out $out 2>@1} log]} {
-        error "signoff sim model at $corner failed: $log"
+    catch {exec -ignorestderr signoff sim $config model --samples 0 --out $out 2>@1} log
+    set runs {}
+    foreach corner $corners {
+        set run [file join $out spec model $corner]
+        if {![file exists [file join $run model model_params.txt]]} {
+            error "signoff sim model wrote no parameters at $corner: $log"
+        }
+        lappend runs $run
     }
-    return [file join $out spec model $corner]
+    return $runs
 }
 
 # With no argument, run the model bench at each corner; or read the model
 # runs of the corners from the folders given, each named after its corner.
 # JOBS variants run at once, one run folder each.
 proc losses::main {runs} {
-    variable corners
     variable removals
+    variable targets
     variable folder
     file mkdir $folder
     cd $model::root
 
     if {[llength $runs] == 0} {
-        foreach corner $corners {
-            lappend runs [signoff_sim $corner]
-        }
+        set runs [signoff_sim]
     }
 
     set jobs [expr {[info exists ::env(JOBS)] && $::env(JOBS) ne "" ? $::env(JOBS) : 4}]
@@ -130,6 +156,10 @@ proc losses::main {runs} {
                 set work [file join $folder [file tail $run]_${ratio}_$removal]
                 lappend list "$run $removal $ratio $work"
             }
+        }
+        foreach target $targets {
+            set work [file join $folder [file tail $run]_matched_$target]
+            lappend list "$run $target matched $work"
         }
     }
     set stream [open [file join $folder jobs.txt] w]

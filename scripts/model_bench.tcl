@@ -406,6 +406,15 @@ proc model::gain {db} {
     expr {pow(10.0, $db / 20.0)}
 }
 
+# The parameters that a model bench run wrote in its folder
+proc model::run_parameters {run} {
+    set parameters [dict create]
+    foreach {name value} [regexp -all -inline {\S+} [read_text [file join $run model model_params.txt] parameters]] {
+        dict set parameters $name $value
+    }
+    return $parameters
+}
+
 proc model::write_parameters {path parameters} {
     variable settings
     set stream [open $path w]
@@ -487,11 +496,16 @@ proc model::bench_figures {results sfdr_level} {
         dict set peaks peak_cal_${name}_dbfs $cal_level
         dict set peaks peak_uncal_${name}_db $best_uncal
         dict set peaks peak_uncal_${name}_dbfs $uncal_level
-        set levels [dict get $results $tone cal]
-        if {![dict exists $levels $sfdr_level]} {
+        set found ""
+        dict for {level figures} [dict get $results $tone cal] {
+            if {abs($level - $sfdr_level) < 1e-6} {
+                set found [dict get $figures sfdr_dbc]
+            }
+        }
+        if {$found eq ""} {
             error "no record at $sfdr_level dBFS for the SFDR"
         }
-        lappend sfdr [dict get $levels $sfdr_level sfdr_dbc]
+        lappend sfdr $found
     }
     return [dict merge $peaks [dict create \
         sndr_cal_db   [spectrum::lowest $cal] \

@@ -25,21 +25,13 @@ proc windows::signoff_sim {bench corner} {
     return [list [file join $out spec $bench $corner] $log]
 }
 
-proc windows::read_parameters {run} {
-    set parameters [dict create]
-    foreach {name value} [regexp -all -inline {\S+} [read_text [file join $run model model_params.txt] parameters]] {
-        dict set parameters $name $value
-    }
-    return $parameters
-}
-
 # The typical run's parameters, and OTA2's lowest gain over the runs with the
 # corner that gave it
 proc windows::corner_gains {runs} {
     set lowest ""
     set base ""
     foreach run $runs {
-        set parameters [read_parameters $run]
+        set parameters [model::run_parameters $run]
         set gain [dict get $parameters gain2_mid]
         if {$lowest eq "" || $gain < $lowest} {
             set lowest $gain

@@ -100,6 +100,9 @@ set figures [model::bench_figures [level_results {61.9 61.0 62.5}] -1.0]
 check peak_level_top [near [dict get $figures peak_cal_low_dbfs] -0.5 1e-9] $figures
 set figures [model::bench_figures [level_results {62.5 61.0 61.9}] -1.0]
 check peak_level_bottom [near [dict get $figures peak_cal_high_dbfs] -1.0 1e-9] $figures
+set figures [model::bench_figures [dict create bin_high [dict get [level_results {62.5 61.0 61.9}] bin_high] \
+    bin_low [dict get [level_results {62.5 61.0 61.9}] bin_low]] -1]
+check sfdr_level_as_integer [near [dict get $figures sfdr_dbc] 70.0 1e-9] $figures
 
 check levels_reach_full_scale [near [lindex $model::levels end] 0.0 1e-9] $model::levels
 check levels_fine_at_top [near [expr {[lindex $model::levels end] - [lindex $model::levels end-1]}] 0.25 1e-9]
@@ -111,6 +114,40 @@ check levels_coarse_at_bottom [near [expr {[lindex $model::levels 1] - [lindex $
 set stage [model::stage1 [dict create r1 0.5 c1 0.7 gain1_mid 14.0]]
 check g1_known  [near [dict get $stage g1] [expr {0.5 / (1.0 + 2.2 / 14.0)}] 1e-12] $stage
 check eps1_known [near [dict get $stage eps1] [expr {0.5 / 14.0 / (1.0 + 2.2 / 14.0)}] 1e-12] $stage
+
+# -----------------------------------------------------------------------------
+# Loss table variants
+# -----------------------------------------------------------------------------
+source [file join $root scripts losses.tcl]
+
+set corner [dict create r1 0.5 c1 0.7 c2 0.9 r2a 0.125 r2b 0.0625 r2d 0.0625 settle1 0.002 \
+    noise_cs1_v 2e-4 noise_c2_v 7e-5 noise_ota1_v 2.4e-4 noise_ota2_v 4e-4 \
+    gain1_lo_far 5.0 gain1_lo_near 13.0 gain1_mid 14.0 gain1_hi_near 13.5 gain1_hi_far 6.0 \
+    gain2_lo_far 33.0 gain2_lo_near 33.5 gain2_mid 34.0 gain2_hi_near 33.6 gain2_hi_far 33.2]
+set kept [losses::remove $corner parasitic]
+check parasitic_keeps_leak [near [dict get [model::stage1 $kept] eps1] [dict get [model::stage1 $corner] eps1] 1e-12] $kept
+check parasitic_gone [expr {[dict get $kept c1] == 0.0 && [dict get $kept c2] == 0.0}]
+check parasitic_far_point [near [dict get $kept gain1_hi_far] 6.7 1e-12] [dict get $kept gain1_hi_far]
+check parasitic_stage2 [near [dict get $kept gain2_mid] 34.9 1e-12] [dict get $kept gain2_mid]
+set flat [losses::remove $corner swing]
+check swing_flat [expr {[dict get $flat gain1_lo_far] == 14.0 && [dict get $flat gain2_hi_far] == 34.0}]
+check noise_gone [expr {[dict get [losses::remove $corner noise] noise_ota1_v] == 0.0}]
+check settling_gone [expr {[dict get [losses::remove $corner settling] settle1] == 0.0}]
+set bare [losses::remove $corner all]
+check all_removed [expr {[dict get $bare c1] == 0.0 && [dict get $bare settle1] == 0.0
+    && [dict get $bare noise_cs1_v] == 0.0 && [dict get $bare gain1_lo_far] == [dict get $bare gain1_mid]}] $bare
+check all_keeps_leak [near [dict get [model::stage1 $bare] eps1] [dict get [model::stage1 $corner] eps1] 1e-12]
+check none_unchanged [expr {[losses::remove $corner none] eq $corner}]
+check removal_unknown [fails {losses::remove $corner leak} "no loss named leak"]
+set dropped [losses::remove $corner drop2]
+check drop_far [near [dict get $dropped gain1_lo_far] [expr {14.0 / pow(10.0, 0.1)}] 1e-12] [dict get $dropped gain1_lo_far]
+check drop_near [near [dict get $dropped gain1_hi_near] [expr {14.0 / pow(10.0, 0.025)}] 1e-12]
+check drop_keeps_stage2 [expr {[dict get $dropped gain2_hi_far] == 33.2}]
+set window [losses::remove $corner window12]
+check window_centre [expr {[dict get $window gain1_mid] == 12}]
+check window_far [near [dict get $window gain1_hi_far] [expr {12.0 / pow(10.0, 0.05)}] 1e-12]
+set matched [losses::match_ratio $corner]
+check ratio_matched [near [dict get $matched r2b] [expr {0.125 * 0.5 / (1.0 + 2.2 / 14.0)}] 1e-12] [dict get $matched r2b]
 
 # -----------------------------------------------------------------------------
 # Model noise floor against the hand value
