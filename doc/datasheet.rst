@@ -296,43 +296,56 @@ from -1.75 to 0 dBFS in 0.25 dB steps, and each record of 65,536 outputs is read
 through a Hann window over the 1.25 MHz band. The peak of each tone is the highest
 SNDR over the sweep, and the bench prints its level.
 
-The table below gives the peak figures at each corner, from the CI run. Each is the
-worse of the two tones.
+The table below gives the peak figures at each corner from the model bench (core
+extracted, seed 1), each the worse of the two tones, with the level of the worse
+tone's calibrated peak.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Calibrated peak SNDR
+     - Level of that peak
      - Peak SNDR, nominal taps
      - Gain from calibration
      - SFDR at -1 dBFS
+     - g1
    * - typ
-     - 60.52 dB
-     - 52.16 dB
-     - 6.77 dB
-     - 72.56 dBc
+     - 61.43 dB
+     - -0.75 dBFS
+     - 52.18 dB
+     - 7.35 dB
+     - 71.70 dBc
+     - 0.431
    * - slow_hot
-     - 59.69 dB
-     - 50.77 dB
-     - 7.02 dB
-     - 67.36 dBc
+     - 60.91 dB
+     - 0 dBFS
+     - 51.28 dB
+     - 8.20 dB
+     - 68.41 dBc
+     - 0.425
    * - slow_cold
-     - 60.94 dB
-     - 52.35 dB
-     - 6.64 dB
-     - 74.77 dBc
+     - 62.25 dB
+     - -0.75 dBFS
+     - 52.70 dB
+     - 7.73 dB
+     - 74.35 dBc
+     - 0.436
    * - fast_hot
-     - 59.41 dB
-     - 50.86 dB
-     - 8.36 dB
-     - 67.24 dBc
+     - 59.20 dB
+     - -0.25 dBFS
+     - 48.66 dB
+     - 7.52 dB
+     - 62.40 dBc
+     - 0.417
 
-The calibrated rows miss the specification's 62 dB at every corner and the 8 dB gain at
-three corners. The summing-node parasitics of both integrators (0.58 to 0.94 of Cf)
-cost about 0.9 dB and the noise about 0.5 dB, where the plan kept 0.3 dB of margin
-(design note 1.50). The gain is the calibrated peak less the uncalibrated peak of the
-same tone, and the worse tone sets each figure.
+The calibrated row misses the specification's 62 dB at typ, slow_hot and fast_hot, and
+the gain misses 8 dB at typ, slow_cold and fast_hot. The gain is the calibrated peak
+less the uncalibrated peak of the same tone, and the worse tone sets each figure. g1 is
+the stage-1 gain r1 / (1 + (1 + r1 + c1) / A1) at OTA1's centre gain, against the
+drawn C2b/C2a of 0.5. The losses behind these figures, and the targets that they set
+for OTA1 (a centre gain of 20.7 to 21.7 dB, a drop of at most 1 dB at +-0.30 V a side
+and C2b/C2a at g1), are given in design note 1.60 of the design notes.
 
 The curves below give the SNDR against input level at typ, calibrated and with
 the nominal taps, for both tones.
@@ -345,10 +358,10 @@ The calibrated output spectrum at -1 dBFS and 1.1 MHz, at typ, is shown below.
 
 The agreement bench runs the whole macro on transistors at DC inputs of -0.5, 0 and
 +0.5 FS, one ngspice run each, and the model at the same corner with the same
-parameters, and compares the first-stage density over 256 cycles. The largest difference was 0.0078 FS
-at typ and 0.0156 FS (two decisions in 256) at slow_hot, slow_cold and fast_hot, against
-0.02 FS. The model's density at +-0.5 FS lies 0.008 to 0.016 FS nearer the input than
-the transistors', so the model leaks a little less at DC.
+parameters, and compares the first-stage density over 256 cycles. The largest
+difference was 0.0156 FS (two decisions in 256) at every corner, against 0.02 FS. The
+model's density at +-0.5 FS lies 0 to 0.016 FS nearer the input than the
+transistors', so the model leaks a little less at DC.
 
 8 Calibration
 =============

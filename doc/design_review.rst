@@ -336,3 +336,64 @@ extracted, and rows still open stand in signoff/pending.
      - Wider supply stripes and a lower placement density bring it to about 42 CPU
        minutes (open, listed as cpu_budget).
      - flow bench
+
+4 Review of the drawn core and the model
+========================================
+
+The landing that drew the core and built the model was run from a clean clone, and its
+records were read as a designer would: the model's parameters at each corner, its
+noise, its sweep and the CPU time of the run. The revised plan was read by one
+reviewer who had no part in it. The table below gives each finding that concerns the
+model, the documents and the CPU budget, with the fix now built and the run that
+covers it. The findings on OTA1, the first integrator, the stage-2 ratio, the core
+bench and the wake-up are answered by the OTA1 redesign and the wake-up work, and
+stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - The model added OTA1's whole output noise (0.21 to 0.28 mV) to v1 every period,
+       about 13 dB more persistent noise in power than the charge that Cs1 takes from
+       the summing node.
+     - high
+     - The model keeps r beta times the output noise on each integrator output, and
+       adds the output noise only to what the comparators and the stage-2 sampling
+       capacitor read that period (design note 1.57).
+     - model test with ideal blocks and noise alone against the hand value from
+       4kT/Cs1 and the OTA term, and with the OTA term doubled
+   * - DR23
+     - The model extrapolated a quadratic through OTA1's gain at the centre and at
+       +-0.57 V differential out to the 0 dBFS swing, where OTA1 drops 2.4 to 16.7 dB.
+     - high
+     - loop1 reads the gain at +-0.3 and +-0.6 V differential and loop2 at +-0.05 and
+       +-0.1 V, and the model interpolates the five points (design note 1.59). The
+       limit on the drop, 1 dB at +-0.30 V a side, comes from the loss table (design
+       note 1.60). The row that holds OTA1 to it comes with the OTA1 redesign.
+     - loop1 and loop2 at every corner; model bench
+   * - DR30
+     - The sweep stopped at -0.5 dBFS, where the calibrated SNDR at typ still rose.
+     - medium
+     - The sweep reaches 0 dBFS in 0.25 dB steps above -2 dBFS, and the bench prints
+       each peak's level (design note 1.58).
+     - model bench; model test of the peak's level in both orders
+   * - DR31
+     - The pending list counted the CPU time of the sign-off run from the wall time of
+       runs that shared cores.
+     - low
+     - The README gives the user and system time that GNU time reports for the whole
+       of .ci/run.
+     - README, section 5
+   * - FC9
+     - On a fresh clone make modulator stopped at once, since it did not build the
+       drawn core's extraction that signoff/modulator.toml names.
+     - medium
+     - Every make target that runs a bench of signoff/modulator.toml builds the leaf
+       netlists, the layout and its extraction first (design note 1.62).
+     - make modulator on a fresh clone
