@@ -147,7 +147,7 @@ crossings record (doc/crossings.rst).
 =========
 
 Every row of the specification and every row the project adds is given below at
-each corner, from the CI run of commit db3d5d1 (`.ci/run` on a clean clone, which
+each corner, from the CI run of commit 3678086 (`.ci/run` on a clean clone, which
 runs `make check` and one `signoff run` of each configuration). The Source column
 says what was simulated. "Transistors, core extracted" means the whole analog macro
 with the four drawn cells (bootstrap_switch, ota1, cap_array1, sc_switches1) taken
@@ -296,9 +296,9 @@ from -1.75 to 0 dBFS in 0.25 dB steps, and each record of 65,536 outputs is read
 through a Hann window over the 1.25 MHz band. The peak of each tone is the highest
 SNDR over the sweep, and the bench prints its level.
 
-The table below gives the peak figures at each corner from the model bench (core
-extracted, seed 1), each the worse of the two tones, with the level of the worse
-tone's calibrated peak.
+The table below gives the peak figures at each corner from the model bench of the CI
+run (core extracted, seed 1), each the worse of the two tones, with the level of the
+worse tone's calibrated peak.
 
 .. list-table::
    :header-rows: 1

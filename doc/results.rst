@@ -140,43 +140,43 @@
      - met
    * - peak SNDR after calibration, model with sampled kT/C noise
      - at least 62 dB
-     - 60.52
-     - 59.69
-     - 60.94
-     - 59.41
+     - 61.43
+     - 60.91
+     - 62.25
+     - 59.20
      - 
      - model
      - open, missed
    * - peak SNDR raised by calibration, same run
      - at least 8 dB
-     - 6.77
-     - 7.02
-     - 6.64
-     - 8.36
+     - 7.35
+     - 8.20
+     - 7.73
+     - 7.52
      - 
      - model
      - open, missed
    * - peak SNDR after calibration, stretch
      - at least 65 dB
-     - 60.52
-     - 59.69
-     - 60.94
-     - 59.41
+     - 61.43
+     - 60.91
+     - 62.25
+     - 59.20
      - 
      - model
      - stretch, missed
    * - SFDR after calibration at -1 dBFS, stretch
      - at least 75 dBc
-     - 72.56
-     - 67.36
-     - 74.77
-     - 67.24
+     - 71.70
+     - 68.41
+     - 74.35
+     - 62.40
      - 
      - model
      - stretch, missed
    * - model against transistors, first-stage density at -0.5, 0 and 0.5 FS
      - at most 0.02 FS
-     - 0.0078
+     - 0.0156
      - 0.0156
      - 0.0156
      - 0.0156

@@ -37,7 +37,7 @@ vinn ----->| switch x2 |    | ota1, cap_array1,  |  |    | 1 (+aux)  |   |
 
 ## 2 Results
 
-The CI run of commit db3d5d1 (`.ci/run` on a clean clone with an empty HOME) ended
+The CI run of commit 3678086 (`.ci/run` on a clean clone with an empty HOME) ended
 SIGNOFF OPEN for both configurations, so the macro is not signed off. The table below
 gives each row of the specification from that run, with its limit, its worst figure
 over the corners typ, slow_hot, slow_cold and fast_hot (or over the mismatch samples
@@ -61,11 +61,11 @@ bears on them.
 | wakeup | power-down release to first-integrator output CM within 10 mV of final | at most 200 ns | no figure at any corner | no figure | transistors, core extracted |
 | startup | first-integrator output CM error 1 us after the supply ramp from 0 V, modulator running | at most 10 mV | 7.06 mV (typ) | yes | transistors, core extracted |
 | powerdown_current | analog supply current in power-down, clock running, at fast_hot | at most 2.0 uA | 1.51 uA | yes | transistors, core extracted |
-| sndr_cal | peak SNDR after calibration, model with sampled kT/C noise | at least 62 dB | 59.41 dB (fast_hot) | no | model |
-| sndr_gain | peak SNDR raised by calibration, same run | at least 8 dB | 6.64 dB (slow_cold) | no | model |
+| sndr_cal | peak SNDR after calibration, model with sampled kT/C noise | at least 62 dB | 59.20 dB (fast_hot), met at slow_cold only | no | model |
+| sndr_gain | peak SNDR raised by calibration, same run | at least 8 dB | 7.35 dB (typ), met at slow_hot only | no | model |
 | sndr_cal_stretch | peak SNDR after calibration, stretch | at least 65 dB | as sndr_cal | no, stretch row | model |
-| sfdr | SFDR after calibration at -1 dBFS, stretch | at least 75 dBc | 67.24 dBc (fast_hot) | no, stretch row | model |
-| model_agreement | model against transistors, first-stage density at -0.5, 0 and 0.5 FS | at most 0.02 FS | 0.0156 FS (slow_hot, slow_cold and fast_hot) | yes | transistors, core extracted, and model |
+| sfdr | SFDR after calibration at -1 dBFS, stretch | at least 75 dBc | 62.40 dBc (fast_hot) | no, stretch row | model |
+| model_agreement | model against transistors, first-stage density at -0.5, 0 and 0.5 FS | at most 0.02 FS | 0.0156 FS (every corner) | yes | transistors, core extracted, and model |
 | logic_bench | failed checks of the engine's self-checking bench around the model | at most 0 checks | 0 checks | yes | RTL |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 outputs | 0 outputs | yes | RTL |
 | setup_slack | worst setup slack at the slow and fast library corners with 5% derate | at least 0 ns | 1.19 ns | yes | routed engine |
@@ -86,8 +86,7 @@ one starting state or more printed none (the datasheet, section 5). The rows tha
 project adds, which the datasheet gives in section 4, are met as well, apart from the
 OTA1 DC gain window of 22.5 to 23.5 dB, whose worst figure is 21.82 dB at fast_hot.
 Every row that is not met stands in the sign-off pending list with its best figure and
-the attempts made. The whole sign-off run also exceeds its CPU budget, as section 5
-below shows.
+the attempts made. The whole of CI stays within its CPU budget (section 5).
 
 ## 3 Documents
 
@@ -130,31 +129,34 @@ is shown in doc/core_layout.png.
 
 ## 5 CPU time
 
-The CI run of section 2 took 78 minutes on 8 cores, about 480 CPU minutes, and exited 0.
-That is over the 200 CPU minutes that CI can spend on a machine of 2 cores, and stands in
-signoff/pending as cpu_budget. The table below gives the CPU minutes of each bench in
-that run, read from its run folders (wall time of each run with runs on every core, and
-for the flow, which runs two threads, its CPU time from a run of its own).
+The CI run of section 2 took 18.5 minutes on a machine of 8 cores and exited 0. GNU time
+(`/usr/bin/time -v bash .ci/run`) read 5,725 s of user time and 81 s of system time,
+96.8 CPU minutes for the whole of .ci/run, against the 200 CPU minutes that CI can spend
+on a machine of 2 cores. The table below gives the CPU minutes of each bench in that
+run. Each run of a bench is timed from the first to the last file written in its run
+folder, since signoff keeps one single-threaded run on each core. The flow runs two
+threads, and its figure is the sum of the CPU times that the flow prints for its steps.
+The benches add up to about 95 CPU minutes, and the builds and the measurement tests
+take the rest.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| agreement | 4 | 45.9 | 183.7 |
-| modulator | 8 | 14.5 | 115.6 |
-| powercycle | 4 | 11.2 | 44.8 |
-| flow (two threads, 25.4 minutes of wall time) | 1 | 42 | 42 |
-| calibration | 4 | 7.6 | 30.3 |
-| model | 4 | 5.6 | 22.4 |
-| comparator | 4 | 3.9 | 15.4 |
-| switch_thd | 14 | 0.7 | 10.3 |
-| integrator (signoff/modulator.toml) | 4 | 2.6 | 10.2 |
-| integrator (signoff/core.toml) | 4 | 2.5 | 9.8 |
-| tsize | 14 | 0.3 | 4.0 |
-| loop1 | 14 | 0.2 | 2.3 |
-| loop2 | 4 | 0.4 | 1.5 |
-| logic | 1 | 0.8 | 0.8 |
+| agreement | 4 | 6.6 | 26.6 |
+| flow (two threads, 11.5 minutes of wall time) | 1 | 19.5 | 19.5 |
+| modulator | 8 | 2.3 | 18.5 |
+| model | 4 | 2.2 | 8.9 |
+| powercycle | 4 | 1.4 | 5.8 |
+| calibration | 4 | 1.0 | 4.1 |
+| switch_thd | 14 | 0.2 | 3.1 |
+| comparator | 4 | 0.5 | 1.8 |
+| integrator (signoff/core.toml) | 4 | 0.4 | 1.5 |
+| planted faults | 5 | | 1.5 |
+| integrator (signoff/modulator.toml) | 4 | 0.3 | 1.3 |
+| tsize | 14 | under 0.1 | 1.1 |
+| loop1 | 14 | under 0.1 | 0.8 |
+| loop2 | 4 | 0.2 | 0.7 |
+| logic | 1 | 0.4 | 0.4 |
 | ratios | 4 | under 0.1 | under 0.1 |
-| DRC, LVS and extraction of the core | 1 | 0.5 | 0.5 |
-| planted faults | 5 | | 1.2 |
 
 ## 6 Use
 
@@ -171,6 +173,7 @@ The commands below run from the project's root.
 | `make model` | builds the model with the engine's RTL in Verilator, which the model and agreement benches run |
 | `make flow` | runs the kit's stock OpenROAD flow on the engine and writes build/flow |
 | `make windows` | netlists the leaf cells, draws and extracts the core, builds the model, and runs the model at the corners of the OTA gain windows with three seeds each, outside CI |
+| `make losses` | netlists the leaf cells, draws and extracts the core, builds the model, and runs the model bench at each corner with each loss removed alone and all removed, with C2b/C2a as drawn and matched to g1, JOBS runs at once, outside CI (the loss table of design note 1.60) |
 | `make plots` | writes the datasheet's curves, the picture of the core and its results table from the last sign-off run, outside CI |
 
 The project needs these tools on the machine: xschem, ngspice, Magic, KLayout,
