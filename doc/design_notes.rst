@@ -561,8 +561,8 @@ fails if t_en is still high when cal falls.
 
 An in-band least-squares fit of W on the response to t gave 59.9 to 61.7 dB, below the
 LMS, and the taps stayed 158.5 LSB away from it in an alternating pattern. t (0.28 FS)
-exceeds |v1| at every calibration decision, and the binomial's zeros at fs/2 leave the
-alternating part of the taps nearly unobserved. The exact W is now the LMS's fixed
+exceeds the magnitude of v1 at every calibration decision, and the binomial's zeros at
+fs/2 leave the alternating part of the taps nearly unobserved. The exact W is now the LMS's fixed
 point, computed from the measured response of the bits to t, and the logic bench
 compares the calibrated taps with it in band (2.8 LSB against 8 LSB).
 
