@@ -137,7 +137,11 @@ run. Each run of a bench is timed from the first to the last file written in its
 folder, since signoff keeps one single-threaded run on each core. The flow runs two
 threads, and its figure is the sum of the CPU times that the flow prints for its steps.
 The benches add up to about 95 CPU minutes, and the builds and the measurement tests
-take the rest.
+take the rest. A second run of .ci/run on a clean clone of commit fa14213, whose
+changes after 3678086 are documents alone, gave the same verdicts and figures in 12.0
+minutes and 60.5 CPU minutes (3,578 s of user time and 53 s of system time). The
+bench table comes from the first run, and the spread between the two runs is the
+machine's.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
