@@ -1,29 +1,50 @@
-loop1 first integrator loop gain and phase margins
+loop1 first integrator loop gain, phase margins and settling
 * =============================================================================
-* loop1.sp    first integrator loop gain and phase margins
+* loop1.sp    first integrator loop gain, margins and settling
 * =============================================================================
 
 * -----------------------------------------------------------------------------
-* Supplies, references and static phases (integrate phase, phi2 high)
+* Supplies, references and static phases (integrate phase, phi2 high, y1 = 1)
 * -----------------------------------------------------------------------------
+* The phases and DAC selects sit at the rails, where clock_gen and the select
+* gates of sc_switches1 hold them through the integrate phase. The references
+* reach the ladder through 20 ohm, as in the integrator and modulator benches.
 vsupply   vdda      0         {vdd}
-vrefp     refp_src  0         0.9
-rrefp     refp_src  refp      50
-vrefn     refn_src  0         0.3
-rrefn     refn_src  refn      50
-vcommon   vcm_src   0         0.6
-rcommon   vcm_src   vcm       50
+vrefp     srefp     0         0.9
+rrefp     srefp     refp      20
+vrefn     srefn     0         0.3
+rrefn     srefn     refn      20
 
-vphi1     phi1_src  0         0
-rphi1     phi1_src  phi1      50
-vphi1b    phi1b_src 0         {vdd}
-rphi1b    phi1b_src phi1_b    50
-vphi2     phi2_src  0         {vdd}
-rphi2     phi2_src  phi2      50
-vphi2b    phi2b_src 0         0
-rphi2b    phi2b_src phi2_b    50
-vpd       pd_src    0         0
-rpd       pd_src    pd        50
+vphi1     sphi1     0         0
+rphi1     sphi1     phi1      50
+vphi1b    sphi1_b   0         {vdd}
+rphi1b    sphi1_b   phi1_b    50
+vphi1d    sphi1d    0         0
+rphi1d    sphi1d    phi1d     50
+vphi1db   sphi1d_b  0         {vdd}
+rphi1db   sphi1d_b  phi1d_b   50
+vphi1z    sphi1z    0         0
+rphi1z    sphi1z    phi1z     50
+vphi1zb   sphi1z_b  0         {vdd}
+rphi1zb   sphi1z_b  phi1z_b   50
+vphi2     sphi2     0         {vdd}
+rphi2     sphi2     phi2      50
+vphi2b    sphi2_b   0         0
+rphi2b    sphi2_b   phi2_b    50
+vphi2d    sphi2d    0         {vdd}
+rphi2d    sphi2d    phi2d     50
+vphi2db   sphi2d_b  0         0
+rphi2db   sphi2d_b  phi2d_b   50
+vy1       sy1       0         {vdd}
+ry1       sy1       y1        50
+vy1b      sy1_b     0         0
+ry1b      sy1_b     y1_b      50
+vwake     swake     0         0
+rwake     swake     wake      50
+vwakeb    swake_b   0         {vdd}
+rwakeb    swake_b   wake_b    50
+vpd       spd       0         0
+rpd       spd       pd        50
 
 * -----------------------------------------------------------------------------
 * Reference current through a kit PMOS mirror
@@ -33,27 +54,56 @@ xmirror1  mirror    mirror    vdda      vdda      sg13_lv_pmos w=4u l=2u ng=1 m=
 xmirror2  ibias     mirror    vdda      vdda      sg13_lv_pmos w=4u l=2u ng=1 m=1
 
 * -----------------------------------------------------------------------------
-* Bias, OTA1 and its capacitors
+* Bias, ladder and the first integrator
 * -----------------------------------------------------------------------------
 xbias     ibias pd vcmi ib1 ib2 vdda 0 bias
-xota      sp sn outp outn vcm ib1 phi1 phi1_b phi2 phi2_b pd 0 vdda vdda 0 ota1
+xref      refp refn pd vcm vtp vtn vdda 0 ref_ladder
+xota      sp sn outp outn vcm ib1 phi1 phi1_b phi2 phi2_b pd wake wake_b vdda 0 ota1
 xcap      ap an bp bn sp sn v1p v1n 0 cap_array1
+xswitches ap an bp bn sp sn vcmi vcm dacp dacn y1 y1_b phi1 phi1_b phi1z phi1z_b
++ phi2 phi2_b phi2d phi2d_b wake wake_b pd vdda 0 sc_switches1
 
-* Charge-transfer switches closed, DAC plates on the references (y = 1)
-xsharep   bp        vdda      sp        0         sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xsharen   bn        vdda      sn        0         sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xdacpn    ap        vdda      refp      0         sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xdacpp    ap        0         refp      vdda      sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-xdacnn    an        vdda      refn      0         sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xdacnp    an        0         refn      vdda      sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+* The phi2 transfer gates and the DAC switches are the cell's own. The
+* transfer gates' resistance with Cs1 is a pole outside the OTA loop, which
+* the loop crossing does not show and the settling run below does. The DAC
+* step sits in series with the references, so that the plates see the
+* switches, the ladder and the 20 ohm behind it.
+.param step = 10m
+vstepp    dacp      refp      dc 0 pulse(0 {step} 1n 10p 10p 1 2)
+vstepn    dacn      refn      dc 0 pulse(0 {-step} 1n 10p 10p 1 2)
 
-* Comparator 1 inputs and wiring
-xcompp    v1p       0         cap_cmim  w=3.16u l=3.16u m=1
-xcompn    v1n       0         cap_cmim  w=3.16u l=3.16u m=1
-xwire1    v1p       0         cparasitic c=5f
-xwire2    v1n       0         cparasitic c=5f
-xwire3    sp        0         cparasitic c=5f
-xwire4    sn        0         cparasitic c=5f
+* Estimated wire loads of integrator1, and the macro's v1 and plate wiring
+xw_ap     ap        0         cparasitic c=11f
+xw_an     an        0         cparasitic c=11f
+xw_bp     bp        0         cparasitic c=4f
+xw_bn     bn        0         cparasitic c=4f
+xw_sp     sp        0         cparasitic c=3f
+xw_sn     sn        0         cparasitic c=3f
+xw_v1p    v1p       0         cparasitic c=18f
+xw_v1n    v1n       0         cparasitic c=18f
+
+* -----------------------------------------------------------------------------
+* Loads on v1 in the integrate phase
+* -----------------------------------------------------------------------------
+* Input stage of comparator 1 in reset, as phi1 holds it: drains pulled up,
+* tail off, auxiliary gates on vcm since t_en is low
+xcompp    cmp_dp    v1p       cmp_tail  0         sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xcompn    cmp_dn    v1n       cmp_tail  0         sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xcompauxp cmp_dp    vcm       cmp_tail  0         sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xcompauxn cmp_dn    vcm       cmp_tail  0         sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xcomptail cmp_tail  phi1      0         0         sg13_lv_nmos w=32u l=0.13u ng=8 m=1
+xcompresp cmp_dp    phi1      vdda      vdda      sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xcompresn cmp_dn    phi1      vdda      vdda      sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+* Stage-2 sampling switches open, their plates on vcm through the reset switches
+xsamplepn xap       phi1d     v1p       0         sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xsamplepp xap       phi1d_b   v1p       vdda      sg13_lv_pmos w=32u l=0.13u ng=8 m=1
+xsamplenn xan       phi1d     v1n       0         sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xsamplenp xan       phi1d_b   v1n       vdda      sg13_lv_pmos w=32u l=0.13u ng=8 m=1
+xresetpn  xap       phi2d     vcm       0         sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xresetpp  xap       phi2d_b   vcm       vdda      sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xresetnn  xan       phi2d     vcm       0         sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xresetnp  xan       phi2d_b   vcm       vdda      sg13_lv_pmos w=16u l=0.13u ng=4 m=1
 
 * -----------------------------------------------------------------------------
 * Loop probes, closed at DC
@@ -86,6 +136,10 @@ rtie      tie       xota.vctrl 10meg
 * -----------------------------------------------------------------------------
 * Analysis
 * -----------------------------------------------------------------------------
+* Allow 300 Newton iterations from the nodesets. With the default 100 the
+* first attempt stops short at some corners and crossings, and gmin and source
+* stepping then stall with the supply near 0.1 V.
+.option itl1=300
 .nodeset v(outp)=0.6 v(outn)=0.6 v(v1p)=0.6 v(v1n)=0.6 v(xota.vctrl)=0.6 v(xota.vgate)=0.6
 + v(xota.vbp)=0.6
 .control
@@ -162,6 +216,30 @@ let gbw_mhz = ac2.fu_diff/beta/1e6
 let loop_mhz = ac2.fu_diff/1e6
 let cm_loop_mhz = fu_cm/1e6
 print pm_diff_deg pm_cm_deg gbw_mhz beta loop_mhz cm_loop_mhz
+
+* Summing-node parasitic over Cf1, from 1/beta = 1 + r1 + c1 with r1 = 0.5
+let c1 = 1/beta - 1 - 0.5
+print c1
+
+* -----------------------------------------------------------------------------
+* Closed-loop settling
+* -----------------------------------------------------------------------------
+* A DAC step of 10 mV a side lands at 1 ns. As settle_post.tcl reads the
+* integrator, tau is fitted to ln|v1(t) - v1(t + 1 ns)| from 2 to 4 ns after
+* the step, a line whose slope the final value does not bias. On the 5 ps grid
+* the window is samples 600 to 1000 and the lag 200 samples. Steps of 5 to
+* 40 mV, or a 1 ps grid, read tau within 0.2% at typ and fast_hot.
+tran 5p 6n 0 5p
+linearize v(v1p) v(v1n)
+let v1 = v(v1p) - v(v1n)
+let change = v1[600,1000] - v1[800,1200]
+let window = time[600,1000]
+if vecmin(change)*vecmax(change) > 0
+  let level = ln(abs(change))
+  let slope = (mean(window*level) - mean(window)*mean(level))/(mean(window*window) - mean(window)^2)
+  let tau_loop_ns = -1e9/slope
+  print tau_loop_ns
+end
 
 * -----------------------------------------------------------------------------
 * Gain against output swing

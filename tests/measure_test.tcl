@@ -157,6 +157,80 @@ set kicked [settle_kick_case]
 check settle_edge_kick [near [dict get $kicked settle_ns] [expr {0.4 * log(500.0)}] 0.02] $kicked
 
 # -----------------------------------------------------------------------------
+# Settling time constant
+# -----------------------------------------------------------------------------
+
+# The worse of two phases, in both orders, and a phase that ends on a kick
+check tau_worst_slow_first [near [dict get $slow_first tau_ns] 0.8 0.016] $slow_first
+check tau_worst_slow_last  [near [dict get $slow_last tau_ns] 0.8 0.016] $slow_last
+check tau_edge_kick        [near [dict get $kicked tau_ns] 0.4 0.008] $kicked
+
+# Phases of 5.9 ns as in settle_case, each with its own time constant. The DAC
+# lands as a wrong-way blip of size kick, gone by 1 ns, and with tau 1.36 ns
+# the phase ends 1.3% of its step short of the asymptote. A column named in
+# drop is left out of the table.
+proc tau_case {taus {kick 0.0} {step 0.57} {drop ""}} {
+    set folder [scratch]
+    write [file join $folder integrator_params.txt] "first_phase 0\nvdd 1.2\nfraction 0.002\n"
+    set names {time v(v1p) v(v1n) v(phi2)}
+    set keep [lsearch -all -not -exact $names $drop]
+    set rows {}
+    for {set k 0} {$k <= 25000} {incr k} {
+        set time [expr {$k * 1e-12}]
+        set index [expr {int($time / 12.5e-9)}]
+        set offset [expr {$time - $index * 12.5e-9}]
+        set phi2 [expr {$offset >= 6.4e-9 && $offset < 12.3e-9 ? 1.2 : 0.0}]
+        set tau [lindex $taus [expr {min($index, [llength $taus] - 1)}]]
+        set sign [expr {$index % 2 ? -1.0 : 1.0}]
+        set from [expr {-$step / 2 * $sign}]
+        set value $from
+        if {$offset >= 6.4e-9} {
+            set into [expr {$offset - 6.4e-9}]
+            set value [expr {$from + $sign * ($step * (1 - exp(-$into / $tau))
+                - $kick * (exp(-$into / 0.1e-9) - exp(-$into / 0.05e-9)))}]
+        }
+        set row [list $time [expr {0.6 + $value / 2}] [expr {0.6 - $value / 2}] $phi2]
+        lappend rows [lmap column $keep {lindex $row $column}]
+    }
+    write [file join $folder integrator_samples.txt] [table_text [lmap column $keep {lindex $names $column}] $rows]
+    return [settle_figures $folder]
+}
+
+# Known time constants read back within 2%, with and without the blip
+set figures [tau_case {1.36e-9 1.36e-9} 0.3]
+check tau_known_slow       [near [dict get $figures tau_ns] 1.36 0.0272] $figures
+set figures [tau_case {0.5e-9 0.5e-9}]
+check tau_known_fast       [near [dict get $figures tau_ns] 0.5 0.01] $figures
+
+# The worse of 1.36 and 0.7 ns in both orders
+set figures [tau_case {1.36e-9 0.7e-9} 0.3]
+check tau_slow_then_fast   [near [dict get $figures tau_ns] 1.36 0.0272] $figures
+set figures [tau_case {0.7e-9 1.36e-9} 0.3]
+check tau_fast_then_slow   [near [dict get $figures tau_ns] 1.36 0.0272] $figures
+
+# A flat record or a missing column fails
+check tau_no_step_fails    [fails {tau_case {1e-9 1e-9} 0.0 0.0} "no step*"]
+check tau_no_v1n_fails     [fails {tau_case {1e-9 1e-9} 0.0 0.57 v(v1n)} "*has no column v(v1n)"]
+check tau_no_phi2_fails    [fails {tau_case {1e-9 1e-9} 0.0 0.57 v(phi2)} "*has no column v(phi2)"]
+
+# One exponential of tau 1.36 ns read directly, on a 5 ps grid, with a phase
+# shorter than the window and a ringing record refused
+set times {}
+set decay {}
+set ringing {}
+for {set k 0} {$k <= 1600} {incr k} {
+    set time [expr {$k * 5e-12}]
+    lappend times $time
+    lappend decay [expr {0.57 * (1 - exp(-$time / 1.36e-9))}]
+    lappend ringing [expr {0.57 * (1 - exp(-$time / 2e-9) * cos(2 * acos(-1) * $time / 1.5e-9))}]
+}
+set tau [settle::tau $times $decay 0.0 7e-9]
+check tau_direct           [near $tau 1.36e-9 0.0272e-9] $tau
+check tau_short_phase_fails [fails {settle::tau $times $decay 0.0 4e-9} "*ends before the fit window*"]
+check tau_ringing_fails    [fails {settle::tau $times $ringing 0.0 7e-9} "*monotonically*"]
+check tau_flat_fails       [fails {settle::tau $times [lrepeat [llength $times] 0.3] 0.0 7e-9} "no step*"]
+
+# -----------------------------------------------------------------------------
 # Recovery after power-down
 # -----------------------------------------------------------------------------
 
