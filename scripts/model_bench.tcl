@@ -249,8 +249,9 @@ proc model::cap_area {} {
 }
 
 # Capacitor ratios of both stages from the cells netlist, both sides
-# averaged. The extracted wiring from the Cs1 plate that joins the summing
-# node in phi2 to the output on the same side adds to Cf1 in that phase.
+# averaged, and C2b/C2a, which must match the stage-1 gain g1. The extracted
+# wiring from the Cs1 plate that joins the summing node in phi2 to the output
+# on the same side adds to Cf1 in that phase.
 proc model::ratios {netlist} {
     set carea [cap_area]
     set array1 [capacitors $netlist cap_array1 $carea]
@@ -266,7 +267,7 @@ proc model::ratios {netlist} {
     set cf2 [expr {([between $array2 s2p v2p] + [between $array2 s2n v2n]) / 2.0}]
     return [dict create cs1 $cs1 cf1 $cf1 c2a $c2a c2b $c2b c2d $c2d cf2 $cf2 \
         r1 [expr {$cs1 / $cf1}] r2a [expr {$c2a / $cf2}] r2b [expr {$c2b / $cf2}] \
-        r2d [expr {$c2d / $cf2}]]
+        r2d [expr {$c2d / $cf2}] r2b_over_r2a [expr {$c2b / $c2a}]]
 }
 
 # Phase length of the integrator record: phi2 up through half supply to down
@@ -580,7 +581,7 @@ proc model::ratios_main {} {
         }
     }
     set ratios [ratios $::env(SIGNOFF_NETLIST)]
-    foreach name {r1 r2a r2b r2d} {
+    foreach name {r1 r2a r2b r2d r2b_over_r2a} {
         puts [format "%s = %.6g" $name [dict get $ratios $name]]
     }
     foreach name {cs1 cf1 cf2} {

@@ -42,6 +42,31 @@ check no_such_cell [fails {model::capacitors $netlist cap_array9 1.5e-15} "*no s
 check no_such_pair [fails {model::between $pairs ap v1n} "no capacitor between ap and v1n"]
 check other_cell_ignored [expr {![dict exists $pairs [lsort {xap b2p}]]}]
 
+# Both stages' ratios through a header that names a capacitor corner of
+# 1.5 fF/um2, as the corner headers name the kit's cornerCAP.lib
+set kit [scratch]
+write [file join $kit cornerCAP.lib] ".lib cap_typ\n.param cap_carea = 1.5E-15\n.endl cap_typ\n"
+write [file join $kit header.spice] ".lib [file join $kit cornerCAP.lib] cap_typ\n"
+set env(SIGNOFF_HEADER) [file join $kit header.spice]
+set ratios [model::ratios [file join $cases model_ratios.spice]]
+check c2b_over_c2a [near [dict get $ratios r2b_over_r2a] [expr {3.0 / 7.0}] 1e-9] [dict get $ratios r2b_over_r2a]
+check r2a_units    [near [dict get $ratios r2a] [expr {7.0 / 48.0}] 1e-9] [dict get $ratios r2a]
+check r2b_units    [near [dict get $ratios r2b] [expr {1.0 / 16.0}] 1e-9] [dict get $ratios r2b]
+check r2d_units    [near [dict get $ratios r2d] [expr {1.0 / 16.0}] 1e-9] [dict get $ratios r2d]
+check r1_units     [near [dict get $ratios r1] 0.5 1e-9] [dict get $ratios r1]
+check c2b_missing  [fails {model::ratios [file join $cases model_ratios_no_c2b.spice]} \
+    "no capacitor between b2p and xbp"]
+
+# The ratios bench's command prints the figure, and fails with no C2b
+set bench [file join $root scripts model_bench.tcl]
+set env(SIGNOFF_NETLIST) [file join $cases model_ratios.spice]
+set status [catch {exec tclsh $bench ratios 2>@1} printed]
+check ratios_printed [expr {$status == 0 && [regexp -line {^r2b_over_r2a = 0\.428571$} $printed]}] $printed
+set env(SIGNOFF_NETLIST) [file join $cases model_ratios_no_c2b.spice]
+set status [catch {exec tclsh $bench ratios 2>@1} printed]
+check ratios_fails_no_c2b [expr {$status != 0 && [string match "*no capacitor between b2p and xbp*" $printed]}] $printed
+unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+
 # -----------------------------------------------------------------------------
 # Measured lag against the engine's
 # -----------------------------------------------------------------------------
