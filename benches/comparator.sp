@@ -89,7 +89,7 @@ xcinn  inn   vssa cap_cmim w=17.2u l=17.2u m=1
 * -----------------------------------------------------------------------------
 xclock clk pd t_en phi1 phi1_b phi1d phi1d_b phi1s phi1s_b phi1z phi1z_b
 + phi2 phi2_b phi2d phi2d_b wake wake_b vdda vssa clock_gen
-xref   refp refn pd vcm vtp vtn vdda vssa ref_ladder
+xref   refp refn pd vcm vtp vtn vocm vdda vssa ref_ladder
 xdut   inp inn phi1 t t_en vtp vtn vcm y y_b vdda vssa comparator
 
 * Comparator 2 shares phi1 and the ladder, its input held at 10 mV

@@ -41,15 +41,25 @@ vdda    vdda      0         {vdd}
 vpd     pd        0         0
 
 * The bias cell's mirror, fed with the current of its diode XMMIR1, gives
-* OTA1 32.5 uA at typ, 32.8 uA at slow_hot, 20.6 uA at slow_cold and 49.3 uA
-* at fast_hot, as the bias cell does.
+* OTA1 4.8 times the core current (15.87 uA at typ, 16.17 uA at slow_hot,
+* 10.15 uA at slow_cold and 24.01 uA at fast_hot), as the bias cell does.
 bmirror  mirror   0         i = {by_corner(15.87u, 16.17u, 10.15u, 24.01u)}
 xmirror1 mirror   mirror    vdda      vdda      sg13_lv_pmos w=10u l=1u ng=2 m=1
-xmirror2 ib1      mirror    vdda      vdda      sg13_lv_pmos w=20u l=1u ng=4 m=1
+xmirror2 ib1      mirror    vdda      vdda      sg13_lv_pmos w=48u l=1u ng=12 m=1
 
-* vcmi as the bias cell's replica shows it from 100 MHz to 1 GHz: 1.84 kohm
-* and 92 fF at typ, 2.06 kohm at slow_hot, 2.02 kohm at slow_cold and
-* 1.67 kohm at fast_hot (1.96, 2.20, 2.15 and 1.78 kohm at DC).
+* vcmi1 comes from the bias cell's stage-1 replica, drawn here with its own
+* kit devices on the same mirror: 8 times the core current into a unit copy
+* of the pair over its source resistor, with the two 1 pF decoupling
+* capacitors.
+xrepi1   vcmi1    mirror    vdda      vdda      sg13_lv_pmos w=80u l=1u ng=16 m=1
+xrep1    vcmi1    vcmi1     cr1       0         sg13_lv_nmos w=19.2u l=0.3u ng=4 m=1
+xrrep1   cr1      0         0         rppd      w=1u l=8u m=7 b=0
+xc_vcmi10 vcmi1   0         cap_cmim  w=25.8u l=25.8u m=1
+xc_vcmi11 vcmi1   0         cap_cmim  w=25.8u l=25.8u m=1
+
+* Stage 2's vcmi as the bias cell's replica shows it from 100 MHz to 1 GHz:
+* 1.84 kohm and 92 fF at typ, 2.06 kohm at slow_hot, 2.02 kohm at slow_cold
+* and 1.67 kohm at fast_hot (1.96, 2.20, 2.15 and 1.78 kohm at DC).
 bvcmi   vcmi_open 0         v = {by_corner(0.6211, 0.6771, 0.6014, 0.6729)}
 rvcmi   vcmi_open vcmi      {by_supply(1844, 2063, 1671)}
 xc_vcmi vcmi      0         cparasitic c=92f
@@ -61,6 +71,12 @@ vvcm    vcm_open  0         0.6
 rvcm    vcm_open  vcm       {by_supply(7623, 8514, 6928)}
 xc_vcm0 vcm       0         cap_cmim w=25.8u l=25.8u m=1
 xc_vcm1 vcm       0         cap_cmim w=25.8u l=25.8u m=1
+
+* vocm is the ladder tap 2 units under vcm, 0.557 V open, behind 0.98 of
+* vcm's resistance (12 of 28 units on one side), with its 0.5 pF
+vvocm   vocm_open 0         0.5571
+rvocm   vocm_open vocm      {by_supply(7470, 8340, 6790)}
+xc_vocm vocm      0         cap_cmim w=18.2u l=18.2u m=1
 
 * OTA2's outputs push 116 uA at typ, 76 uA at slow_hot, 26 uA at slow_cold
 * and 154 uA at fast_hot into vcm through their wake switches during the wake
@@ -198,7 +214,7 @@ ryb  syb  y1_b 50
 * -----------------------------------------------------------------------------
 xsamplep vinp ap phi1s phi1s_b vdda 0 bootstrap_switch
 xsamplen vinn an phi1s phi1s_b vdda 0 bootstrap_switch
-xint1    ap an v1p v1n y1 y1_b vcmi vcm refp refn ib1
+xint1    ap an v1p v1n y1 y1_b vcmi1 vcm vocm refp refn ib1
 + phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd wake wake_b vdda 0 integrator1
 
 * -----------------------------------------------------------------------------
@@ -226,10 +242,9 @@ xs2_bottomp_n  b2p   phi1    vcmi      0    sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xs2_bottomp_p  b2p   phi1_b  vcmi      vdda sg13_lv_pmos w=16u l=0.13u ng=4 m=1
 xs2_transp_n   b2p   phi2    vcmi_open 0    sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xs2_transp_p   b2p   phi2_b  vcmi_open vdda sg13_lv_pmos w=32u l=0.13u ng=8 m=1
-xc2ap0         b2p   x2ap    cap_cmim w=5.72u l=5.72u m=1
-xc2ap1         b2p   x2ap    cap_cmim w=5.72u l=5.72u m=1
-xc2bp          b2p   vcm     cap_cmim w=5.72u l=5.72u m=1
-xc2dp          b2p   vcm     cap_cmim w=5.72u l=5.72u m=1
+xc2ap          b2p   x2ap    cap_cmim w=2.53u l=2.53u m=12
+xc2bp          b2p   vcm     cap_cmim w=2.53u l=2.53u m=5
+xc2dp          b2p   vcm     cap_cmim w=2.53u l=2.53u m=5
 
 xs2_samplen_n  x2an  phi1d   v1n       0    sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xs2_samplen_p  x2an  phi1d_b v1n       vdda sg13_lv_pmos w=32u l=0.13u ng=8 m=1
@@ -239,10 +254,9 @@ xs2_bottomn_n  b2n   phi1    vcmi      0    sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xs2_bottomn_p  b2n   phi1_b  vcmi      vdda sg13_lv_pmos w=16u l=0.13u ng=4 m=1
 xs2_transn_n   b2n   phi2    vcmi_open 0    sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xs2_transn_p   b2n   phi2_b  vcmi_open vdda sg13_lv_pmos w=32u l=0.13u ng=8 m=1
-xc2an0         b2n   x2an    cap_cmim w=5.72u l=5.72u m=1
-xc2an1         b2n   x2an    cap_cmim w=5.72u l=5.72u m=1
-xc2bn          b2n   vcm     cap_cmim w=5.72u l=5.72u m=1
-xc2dn          b2n   vcm     cap_cmim w=5.72u l=5.72u m=1
+xc2an          b2n   x2an    cap_cmim w=2.53u l=2.53u m=12
+xc2bn          b2n   vcm     cap_cmim w=2.53u l=2.53u m=5
+xc2dn          b2n   vcm     cap_cmim w=2.53u l=2.53u m=5
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads, as in the macro
@@ -254,6 +268,7 @@ xw_v1p   v1p   0 cparasitic c=10f
 xw_v1n   v1n   0 cparasitic c=10f
 xw_y1    y1    0 cparasitic c=20f
 xw_vcmi  vcmi  0 cparasitic c=15f
+xw_vcmi1 vcmi1 0 cparasitic c=15f
 xw_vcm   vcm   0 cparasitic c=20f
 xw_x2ap  x2ap  0 cparasitic c=3f
 xw_x2an  x2an  0 cparasitic c=3f
@@ -268,9 +283,10 @@ xw_b2n   b2n   0 cparasitic c=3f
 * nodes near the load bias, power-down lines released. The wake reset then
 * runs from there as above.
 .ic v(xint1.xota.pdb)={vdd} v(xint1.xota.cmfbon)={vdd} v(xint1.xota.cmfbon_b)=0
-+ v(v1p)=0.6 v(v1n)=0.6 v(xint1.sp)=0.66 v(xint1.sn)=0.66 v(xint1.bp)=0.66 v(xint1.bn)=0.66
-+ v(ap)=0.6 v(an)=0.6 v(xint1.xota.a1)=0.6 v(xint1.xota.a2)=0.6
-+ v(xint1.xota.vctrl)=0.55 v(xint1.xota.vgate)=0.55 v(xint1.xota.b1)=0.55 v(xint1.xota.b2)=0.55
++ v(v1p)=0.58 v(v1n)=0.58 v(xint1.sp)=0.55 v(xint1.sn)=0.55 v(xint1.bp)=0.55 v(xint1.bn)=0.55
++ v(ap)=0.6 v(an)=0.6 v(xint1.xota.a1)=0.557 v(xint1.xota.a2)=0.557
++ v(xint1.xota.vctrl)={vdd - 0.53} v(xint1.xota.vgate)={vdd - 0.53}
++ v(xint1.xota.b1)={vdd - 0.57} v(xint1.xota.b2)={vdd - 0.57}
 
 * Trap with the 100 ps step cap, as benches/integrator.sp argues. Here gear
 * gave the same settle_ns to 0.0001 ns at typ and slow_cold.

@@ -62,12 +62,12 @@ vten t_en 0 0
 * -----------------------------------------------------------------------------
 xclock clk pd t_en phi1 phi1_b phi1d phi1d_b phi1s phi1s_b phi1z phi1z_b
 + phi2 phi2_b phi2d phi2d_b wake wake_b vdda 0 clock_gen
-xbias  ibias pd vcmi ib1 ib2 vdda 0 bias
-xref   refp refn pd vcm vtp vtn vdda 0 ref_ladder
+xbias  ibias pd vcmi vcmi1 ib1 ib2 vdda 0 bias
+xref   refp refn pd vcm vtp vtn vocm vdda 0 ref_ladder
 
 xsamplep vinp ap phi1s phi1s_b vdda 0 bootstrap_switch
 xsamplen vinn an phi1s phi1s_b vdda 0 bootstrap_switch
-xint1    ap an v1p v1n y1 y1_b vcmi vcm refp refn ib1
+xint1    ap an v1p v1n y1 y1_b vcmi1 vcm vocm refp refn ib1
 + phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd wake wake_b vdda 0 integrator1
 
 * Comparator 1 and the whole second stage load v1 as in the modulator
@@ -99,9 +99,10 @@ xw_vcm   vcm   0 cparasitic c=20f
 .ic v(xbias.pdb)={vdd} v(xint1.xota.pdb)={vdd} v(xint2.xota.pdb)={vdd}
 + v(xint1.xota.cmfbon)={vdd} v(xint1.xota.cmfbon_b)=0
 + v(xint2.xota.cmfbon)={vdd} v(xint2.xota.cmfbon_b)=0
-+ v(v1p)=0.6 v(v1n)=0.6 v(xint1.sp)=0.66 v(xint1.sn)=0.66 v(xint1.bp)=0.66 v(xint1.bn)=0.66
-+ v(ap)=0.6 v(an)=0.6 v(xint1.xota.a1)=0.6 v(xint1.xota.a2)=0.6
-+ v(xint1.xota.vctrl)=0.55 v(xint1.xota.vgate)=0.55 v(xint1.xota.b1)=0.55 v(xint1.xota.b2)=0.55
++ v(v1p)=0.58 v(v1n)=0.58 v(xint1.sp)=0.55 v(xint1.sn)=0.55 v(xint1.bp)=0.55 v(xint1.bn)=0.55
++ v(ap)=0.6 v(an)=0.6 v(xint1.xota.a1)=0.557 v(xint1.xota.a2)=0.557
++ v(xint1.xota.vctrl)={vdd - 0.53} v(xint1.xota.vgate)={vdd - 0.53}
++ v(xint1.xota.b1)={vdd - 0.57} v(xint1.xota.b2)={vdd - 0.57}
 + v(v2p)=0.6 v(v2n)=0.6 v(xint2.s2p)=0.66 v(xint2.s2n)=0.66 v(xint2.b2p)=0.66 v(xint2.b2n)=0.66
 
 * Trap gives the settling figure of gear to 0.01 ns here in half its time,

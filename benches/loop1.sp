@@ -56,18 +56,27 @@ xmirror2  ibias     mirror    vdda      vdda      sg13_lv_pmos w=4u l=2u ng=1 m=
 * -----------------------------------------------------------------------------
 * Bias, ladder and the first integrator
 * -----------------------------------------------------------------------------
-xbias     ibias pd vcmi ib1 ib2 vdda 0 bias
-xref      refp refn pd vcm vtp vtn vdda 0 ref_ladder
-xota      sp sn outp outn vcm ib1 phi1 phi1_b phi2 phi2_b pd wake wake_b vdda 0 ota1
+xbias     ibias pd vcmi2 vcmi ib1 ib2 vdda 0 bias
+xref      refp refn pd vcm vtp vtn vocm vdda 0 ref_ladder
+xota      sp sn outp outn vocm ib1 phi1 phi1_b phi2 phi2_b pd wake wake_b vdda 0 ota1
 xcap      ap an bp bn sp sn v1p v1n 0 cap_array1
 xswitches ap an bp bn sp sn vcmi vcm dacp dacn y1 y1_b phi1 phi1_b phi1z phi1z_b
 + phi2 phi2_b phi2d phi2d_b wake wake_b pd vdda 0 sc_switches1
 
-* The phi2 transfer gates and the DAC switches are the cell's own. The
-* transfer gates' resistance with Cs1 is a pole outside the OTA loop, which
+* The phi2 transfer switches and the DAC switches are the cell's own. The
+* transfer switches' resistance with Cs1 is a pole outside the OTA loop, which
 * the loop crossing does not show and the settling run below does. The DAC
 * step sits in series with the references, so that the plates see the
 * switches, the ladder and the 20 ohm behind it.
+
+* Transfer gates at their boosted level
+* The bootstrap circuit only boosts a gate that has seen a phi1 precharge, so
+* the static bench sets each gate where it runs, vcmi plus 0.87 vdda (1.05 V
+* above vcmi at typ, 0.96 V at the slow corners, integrator bench).
+btgatep   xswitches.tgate_p 0 v = v(vcmi) + {0.87*vdd}
+btgaten   xswitches.tgate_n 0 v = v(vcmi) + {0.87*vdd}
+
+* DAC step
 .param step = 10m
 vstepp    dacp      refp      dc 0 pulse(0 {step} 1n 10p 10p 1 2)
 vstepn    dacn      refn      dc 0 pulse(0 {-step} 1n 10p 10p 1 2)
@@ -127,10 +136,16 @@ iprobecm  0         xota.vgate dc 0 ac 0
 * by volts, so the ties are 10 Mohm, with corners near 10 kHz
 rtiep     sp        tiep      10meg
 rtien     sn        tien      10meg
-voffsetp  tiep      vcmi      dc 0
-voffsetn  tien      vcmi      dc 0
-* Switched steady state of the sense node, vctrl - vocm = vbp - vcm
-btie      tie       0         v = v(xota.vbp) + 0.5*(v(outp)+v(outn)) - v(vcm)
+voffsetp  tiep      summing   dc 0
+voffsetn  tien      summing   dc 0
+
+* The boosted transfer gates pump the summing nodes about 50 mV above vcmi in
+* the running integrator (44 to 65 mV over the corners, integrator bench), so
+* the ties hold them there
+vsumming  summing   vcmi      dc 0.05
+
+* Switched steady state of the sense node, vctrl - vocm = vbp - vocm reference
+btie      tie       0         v = v(xota.vbp) + 0.5*(v(outp)+v(outn)) - v(vocm)
 rtie      tie       xota.vctrl 10meg
 
 * -----------------------------------------------------------------------------
@@ -140,8 +155,8 @@ rtie      tie       xota.vctrl 10meg
 * first attempt stops short at some corners and crossings, and gmin and source
 * stepping then stall with the supply near 0.1 V.
 .option itl1=300
-.nodeset v(outp)=0.6 v(outn)=0.6 v(v1p)=0.6 v(v1n)=0.6 v(xota.vctrl)=0.6 v(xota.vgate)=0.6
-+ v(xota.vbp)=0.6
+.nodeset v(outp)=0.56 v(outn)=0.56 v(v1p)=0.56 v(v1n)=0.56 v(xota.vctrl)={vdd - 0.54}
++ v(xota.vgate)={vdd - 0.54} v(xota.vbp)={vdd - 0.57} v(sp)=0.55 v(sn)=0.55
 .control
 save v(v1p) v(v1n) v(outp) v(outn) v(sp) v(sn) v(xota.vgate) v(xota.vctrl)
 + i(vprobep) i(vproben) i(vprobecm)
@@ -239,6 +254,8 @@ if vecmin(change)*vecmax(change) > 0
   let slope = (mean(window*level) - mean(window)*mean(level))/(mean(window*window) - mean(window)^2)
   let tau_loop_ns = -1e9/slope
   print tau_loop_ns
+else
+  echo "tau_loop_ns not fitted: v1 changes sign within the window"
 end
 
 * -----------------------------------------------------------------------------

@@ -35,7 +35,7 @@ xmirror2  ibias     mirror    vdda      vdda      sg13_lv_pmos w=4u l=2u ng=1 m=
 * -----------------------------------------------------------------------------
 * Bias, OTA2 and its capacitors
 * -----------------------------------------------------------------------------
-xbias     ibias pd vcmi ib1 ib2 vdda 0 bias
+xbias     ibias pd vcmi vcmi1 ib1 ib2 vdda 0 bias
 xota      sp sn outp outn vcm ib2 phi1 phi1_b phi2 phi2_b pd 0 vdda vdda 0 ota2
 xcap      xap xan xbp xbn xdp xdn bp bn sp sn v2p v2n 0 cap_array2
 

@@ -78,11 +78,13 @@ xly2 y2 0 cparasitic c=10f
 * Analysis and figures
 * -----------------------------------------------------------------------------
 .save v(y1) v(xmac.v1p) v(xmac.v1n) i(vdda)
-* Relax reltol to 1e-3 and trtol to 20 for the whole macro, with gear and KLU.
-* The figures are counts of bits and a common mode read to 1 mV against a 10 mV
-* limit. Trap, damped or not, stopped now and then with a time step too small
-* at refp, and damped trap doubled the density error (design note 1.43).
-.option reltol=1e-3 trtol=20 klu
+* Relax reltol to 1e-3 for the whole macro, with gear and KLU. The figures are
+* counts of bits and a common mode read to 1 mV against a 10 mV limit. Trap,
+* damped or not, stopped now and then with a time step too small at refp, and
+* damped trap doubled the density error (design note 1.43). Keep trtol at its
+* default: with the boosted transfer switches, trtol 20 stopped at refp too
+* (design note 1.69).
+.option reltol=1e-3 klu
 .tran 0.25n {tstop} 0 1n uic
 
 .csparam window_end = {y1_first + count * period}

@@ -65,7 +65,7 @@ xcinn  inn   vssa cap_cmim w=17.2u l=17.2u m=1
 * -----------------------------------------------------------------------------
 * Comparator, ladder and loads
 * -----------------------------------------------------------------------------
-xref  refp refn pd vcm vtp vtn vdda vssa ref_ladder
+xref  refp refn pd vcm vtp vtn vocm vdda vssa ref_ladder
 xdut  inp inn phi1 t t_en vtp vtn vcm y y_b vdda vssa comparator
 xly   y    vssa cparasitic c=30f
 xlyb  y_b  vssa cparasitic c=30f

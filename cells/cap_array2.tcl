@@ -8,19 +8,19 @@
 # Unit and groups
 # -----------------------------------------------------------------------------
 # The kit's cap_cmim at typical holds 1.5 fF/um2 of area and 40 aF/um of edge.
-# The unit is a third of the former 5.72 x 5.72 um unit of 50 fF.
-set unit_um    3.28
+# The unit is a fifth of the former 5.72 x 5.72 um unit of 50 fF.
+set unit_um    2.53
 set area_f     1.5e-15
 set edge_f     40e-18
-set inner_rows 5
+set inner_rows 7
 
 # Code, name, units a side, top and bottom plate of the p side and of the
 # n side. D is kept for the dummies.
 set groups {
-    A  C2a   7  {b2p xap}  {b2n xan}
-    B  C2b   3  {b2p xbp}  {b2n xbn}
-    E  C2d   3  {b2p xdp}  {b2n xdn}
-    F  Cf2  48  {s2p v2p}  {s2n v2n}
+    A  C2a  12  {b2p xap}  {b2n xan}
+    B  C2b   5  {b2p xbp}  {b2n xbn}
+    E  C2d   5  {b2p xdp}  {b2n xdn}
+    F  Cf2  80  {s2p v2p}  {s2n v2n}
 }
 
 # Layout of the drawing, in xschem units

@@ -8,7 +8,7 @@ golden-mash 1-1 MASH delta-sigma modulator
 golden-mash is a 1-1 cascade (MASH) discrete-time delta-sigma modulator hard macro on
 IHP SG13G2 for the receive chain of a radio. It digitises a 1.25 MHz channel at
 80 MS/s (OSR 32) from a 1.2 Vpp differential input. Both integrators use
-single-stage OTAs of low DC gain (about 23 dB in stage 1 and 28 to 31 dB in stage 2),
+single-stage OTAs of low DC gain (about 21 dB in stage 1 and 28 to 31 dB in stage 2),
 and their leak is left in the analog loop. A sign-data LMS engine cancels it
 digitally. To calibrate, the engine holds the input off the first sampling
 capacitors, drives a pseudo-random bit t into an auxiliary input pair of comparator 1,
@@ -32,12 +32,15 @@ The block diagram below shows the signal path.
                                  | sc_switches2       |  v2   +-----------+  |    |
                                  +--------------------+<---------------------+----+
        clk --> clock_gen (phases, wake reset)   ibias --> bias (constant gm on rppd)
-       refp, refn --> ref_ladder (vcm, opened by pd)
+       refp, refn --> ref_ladder (vcm, vocm, opened by pd)
        y1, y2 --> lms_engine (LMS, freeze, ready) --> word[15:0], ready, t, t_en
 
-The bias currents come from a constant-gm core referenced to rppd, so that gm tracks
-the rppd load of OTA1. The current into the ibias pin only starts that core, and is
-sunk to vssa while the core runs.
+The bias currents come from a constant-gm core referenced to rppd. The current into the
+ibias pin only starts that core, and is sunk to vssa while the core runs. Stage 1 runs
+its output common mode at vocm, a ladder tap 43 mV under vcm, and its summing nodes near
+vcmi1, a replica of OTA1's pair, so that the pair, its tail and the loads share the
+headroom at 1.08 V. Its phi2 transfer switches have gates boosted to vcmi1 plus 0.87 of
+the supply.
 
 2 Ports
 =======
@@ -165,9 +168,9 @@ made. The table is written by scripts/results_table.tcl from that run.
 pd high stops every phase, turns the bias core and its mirrors off, opens the reference
 ladder from refp and refn, and opens the ibias pin. The clock may keep running. When pd
 falls, a counter in clock_gen holds the phases in their sampling state for eight clk
-rises (about 100 ns), with each OTA output on vcm, each summing node on vcmi and each
-CMFB sense node on the load replica's bias, so that every capacitor starts from its
-operating charge. A pd pulse shorter than a clock period restarts the count.
+rises (about 100 ns), with each OTA output on its common-mode reference (vocm for OTA1,
+vcm for OTA2), each summing node on its vcmi and each CMFB sense node on the load
+replica's bias, so that every capacitor starts from its operating charge. A pd pulse shorter than a clock period restarts the count.
 
 The wake-up time is read from the first-integrator output common mode against the
 common mode measured while the macro ran before pd, as the last time after release that

@@ -886,3 +886,200 @@ build/pex/bootstrap_switch.spice", since signoff/modulator.toml names the drawn 
 extraction and the target built only the leaf netlists. The targets that run a bench
 of signoff/modulator.toml (modulator, crossings, windows and losses) now build the
 drawn core and its extraction first.
+
+1.63 Transfer-gate pole outside the OTA1 loop
+---------------------------------------------
+
+The first integrator settled with a time constant of 1.04 ns at typ and 1.36 ns at
+slow_cold (integrator bench, core extracted, tau_ns), while loop1 predicted 0.75 and
+0.49 ns from its loop crossing. A loop crossing cannot show a pole outside the OTA
+loop, and loop1's 8 um NMOS share switch, which has 1.0 kohm at typ and 68 kohm at
+slow_cold at 0.6 V, also kept Cs1 off the summing node at the crossing. In the running
+integrator the phi2 transfer gate of 16 um NMOS and 64 um PMOS had 173 ohm at typ but
+1.1 to 3.4 kohm at slow_cold for summing nodes between 0.60 and 0.54 V, where both of
+its devices sit near threshold, and with Cs1 it formed that pole. An ideal 20 ohm
+switch in its place brought the schematic's slow_cold figure from 5.60 to 3.90 ns,
+and the gate four times as wide only to 5.19 ns. loop1 now holds sc_switches1 with
+its phases and selects at the rails, the ladder behind 20 ohm and the comparator and
+stage-2 switch loads on v1, and fits tau_loop_ns to a 10 mV DAC step in the way that
+settle_post.tcl fits the integrator. Before the redesign it read 1.02, 1.19, 1.42 and
+0.80 ns at typ, slow_hot, slow_cold and fast_hot against 1.04, 1.26, 1.36 and 0.81 ns
+from the integrator bench. The transfer switch is now a 12 um NMOS whose gate a
+bootstrap circuit lifts to vcmi plus 0.87 vdda in phi2 (note 1.64).
+
+1.64 Summing-node common mode set by the transfer switch
+--------------------------------------------------------
+
+The summing nodes float in phi2, and their common mode follows the charge that the
+switches leave on them, against the pull of Cs1's bottom plates towards vcmi. Three
+forms of the transfer switch were run at slow_cold (integrator bench of the
+schematic, 400 ns from the start). A 32 um NMOS alone left the summing nodes 60 mV
+under vcmi, and OTA1's tail with 0.01 to 0.05 V across it. The input bootstrap_switch
+cell in its place drew the boosted gate's charge, about 100 fC a period, from the
+summing node itself, and left the summing nodes 100 mV under vcmi. A 12 um NMOS with
+its own bootstrap circuit, whose capacitor's bottom plate goes to vcmi and not to the
+summing node, leaves them 44 to 65 mV above vcmi over the corners, and the tail 0.08
+to 0.12 V in the final circuit. The replica that makes vcmi1 for stage 1 was set for
+that offset (note 1.65), and loop1 ties the summing nodes 50 mV above vcmi1. The
+boosted gates draw their charge from vcmi1, which dips by up to 0.1 V at each phi2
+edge without decoupling, so the bias cell holds it with 2 pF.
+
+1.65 OTA1 redesign
+------------------
+
+OTA1 was redesigned against the loss table's targets (note 1.60) and the settling
+budget. The table below gives the sizes that changed and the reason for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - Now
+     - Reason
+   * - Pair
+     - split length, 40 plus 20 um at 0.5 um a side
+     - one 56 um, 0.3 um device a side
+     - less gate on the summing node (c1 of 0.58 to 0.76)
+   * - Tail
+     - 480 um, about 260 uA at typ
+     - 480 um, about 620 uA at typ (ib1 4.8 times the core current)
+     - gm for the settling budget
+   * - Loads
+     - 64 um, 0.5 um
+     - 150 um, 0.5 um
+     - low saturation voltage at the top of the 0 dBFS swing
+   * - Load resistor
+     - 17 units
+     - 8 units
+     - centre gain near the 20.7 to 21.7 dB window
+   * - Summing-node common mode
+     - vcmi, shared with stage 2
+     - vcmi1, from a replica of the new pair over 30 mV
+     - tail at 0.08 to 0.12 V in the running integrator (note 1.64)
+   * - Output common mode
+     - vcm, 0.600 V
+     - vocm, a ladder tap at 0.557 V
+     - balances the headroom of the pair and of the loads at 1.08 V
+   * - Transfer switch
+     - transmission gate at mid-rail
+     - boosted 12 um NMOS
+     - the pole of note 1.63
+   * - Sense capacitors
+     - 50 fF
+     - 100 fF
+     - the common-mode loop gain against the wider load gates
+
+A first cut with the tail as a triode device gated by pdb put the tail at 0.02 to
+0.05 V, but the pair's current then followed the summing nodes' common mode, the
+common-mode loop crossed at 20 kHz, and in the running integrator the tail starved
+with the summing nodes under vcmi (settling 5.42 ns at slow_cold), so the tail stays a
+current source. More tail current slowed that first cut, since the transfer gate set
+the pole, and sped the final circuit at slow_cold from 4.07 to 3.51 ns (ib1 of 4 and
+5.6 times the core current, 400 ns start). The macro draws 1.92 mW at typ against
+4 mW, where it drew 1.22 mW before (modulator bench at typ, OTA1 and sc_switches1 as
+schematics). With the core drawn again (note 1.70) and extracted, the integrator
+settles in 3.21, 4.25, 4.40 and 2.29 ns at typ, slow_hot, slow_cold and fast_hot
+(integrator bench of signoff/modulator.toml), with tau_ns of 0.48, 0.53, 0.49 and
+0.37 ns, and in 3.26, 4.25, 4.14 and 2.29 ns in the core's own bench.
+
+1.66 OTA1 gain drop at the swing extremes
+-----------------------------------------
+
+At 1.08 V and 0 dBFS each output swings 0.557 +- 0.30 V. The pair and its tail then
+share 0.26 V at the low end and the loads have 0.22 V at the high end. There a kit LV
+NMOS gives gm/gds of 1 to 15 at 0.15 V and 3 to 20 at 0.2 V of drain voltage (DC
+sweep of a 40 um device at 180 uA, 0.5 to 2 um long, at the four corners). A drop of 1 dB needs the devices'
+output resistance four times the load resistor at both ends, about 70 in gm/gds, so a
+cascode would be needed, and it has no room. The r1 and A1 route was checked on
+paper: at A1 of 20 dB or more, r1 = 0.37 gives eps1 = r1 / (A1 + 1 + r1 + c1) of 0.031
+at most, under the loss table's 0.035, so the gain row would fall. The table below
+gives the drop at +-0.6 V differential for the circuits that were run (loop1, OTA1 as
+schematic, ties at the running summing-node level).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_hot
+   * - Before the redesign (core extracted)
+     - 8.47 dB
+     - 14.03 dB
+     - 2.38 dB
+     - 16.74 dB
+   * - Triode tail, vocm 0.557 V
+     - 1.03 dB
+     - 2.53 dB
+     - 1.23 dB
+     - 2.79 dB
+   * - Current-source tail at 0.12 V
+     - 2.84 dB
+     - 8.42 dB
+     - 2.02 dB
+     - 13.2 dB
+   * - Final, tail at 0.08 to 0.12 V
+     - 1.65 dB
+     - 4.34 dB
+     - 1.42 dB
+     - 7.79 dB
+
+The triode tail was dropped for the reason of note 1.65. A bias core made of unit
+copies of the new pair read 0.97, 2.33, 1.08 and 3.85 dB, but with 40% less OTA
+current (loop crossing 380 to 570 MHz), and its settling was not run. With the core
+extracted the final circuit reads 1.65, 4.35, 1.42 and 7.64 dB, and the row
+ota1_gain_drop stays open with these figures. The model bench carries the
+measured profile, and with it the calibrated peak SNDR holds at every corner (note
+1.68).
+
+1.67 OTA1 gain window over corners
+----------------------------------
+
+loop1 reads OTA1's centre gain as 21.71, 20.71, 22.10 and 21.15 dB at typ, slow_hot,
+slow_cold and fast_hot, a span of 1.39 dB against the 1 dB window (OTA1 and
+sc_switches1 as schematics). The load resistor went from 17 to 9 and then 8 units
+(21.99 to 21.71 dB at typ). A bias core of unit copies of the pair, so that gm tracks
+the rppd core resistor, left the span at 1.4 dB (20.0 to 21.4 dB), so the span comes
+from the devices' output resistance, which carries about half of the load. A replica
+loop that trims the tail is not built, and the row ota1_gain stays open.
+
+1.68 Stage-2 input ratio
+------------------------
+
+C2b/C2a is now 5/12 = 0.4167, in units of 10 fF in a common centroid, against the
+stage-1 gain g1 = 0.4205 at the window centre (21.2 dB) and the corners' mean c1 of
+0.67. A ratio of 3/7 was drawn first and lay 1.9% above g1, at the edge of the 2%
+row. The model bench with the redesigned OTA1 as schematic printed g1 of 0.4207,
+0.4167, 0.4254 and 0.4139 at typ, slow_hot, slow_cold and fast_hot, and read a
+calibrated peak of 62.57, 62.58, 63.19 and 62.15 dB and a gain from calibration of
+8.79, 8.96, 9.35 and 9.34 dB, seed 1. With the core extracted it reads 62.32, 62.34,
+62.28 and 62.18 dB and 8.49, 8.28, 8.41 and 9.48 dB. Both rows hold at every corner,
+the calibrated one by 0.18 to 0.34 dB, within the 0.5 dB that one record scatters.
+
+1.69 Time step too small at refp with the boosted switches
+----------------------------------------------------------
+
+With the boosted transfer switches the modulator run stopped with a time step too
+small at refp, at 101 ns at slow_hot and at 3.49 us at fast_hot, under gear with
+trtol 20 (note 1.43). The default trtol ran through the slow_hot case, as did damped
+trap, and the Sparse solver in place of KLU stopped at the same instant. Over the
+first 100 ns at slow_hot the default trtol took 4.38 CPU seconds against 4.04 s, so
+the modulator deck now keeps trtol at its default.
+
+1.70 OTA1 drawn again
+---------------------
+
+OTA1 stood in one row 219 um long, with long Metal1 verticals on its outputs and
+summing nodes. It is now drawn in 78 by 79 um beside cap_array1, as a core tier that
+holds the pair in ABBA order with the tail under its channel and the loads in ABBA
+order with the load resistor over it, a bias tier and a switch tier side by side
+above the core, and the CMFB capacitors in a tier of their own. The
+capacitors first drawn over the switch rows found no room for their pads among the
+rows' risers. The kit puts drains on the outer strips of each finger pair, so the
+ABBA units first gave the outputs the outer strips (14.84 um2 and 88 um of pair drain
+against 10.64 um2 and 59 um), and the layout now names the output and tail sides as
+source so that they take the inner strips. Extracted wiring fell from 26 to 11 fF on
+each summing node and from 119 to 63 fF on each output. sc_switches1 grew to hold the
+two bootstrap circuits, each beside its switch and its capacitor.

@@ -397,3 +397,66 @@ stand in signoff/pending until then.
      - Every make target that runs a bench of signoff/modulator.toml builds the leaf
        netlists, the layout and its extraction first (design note 1.62).
      - make modulator on a fresh clone
+
+5 Review of the OTA1 redesign
+=============================
+
+The findings of the fourth review on OTA1, the first integrator, the stage-2 ratio and
+the core configuration are answered by the OTA1 redesign. The table below gives each,
+with the fix now built and the run that covers it. The figures are given in design
+notes 1.63 to 1.68.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - OTA1's gain at the 0 dBFS swing fell to 1.9 V/V at fast_hot, 2.9 at slow_hot
+       and 6.7 at typ against 12.3 to 15 at the centre.
+     - high
+     - A short pair, wider loads, the output common mode at a ladder tap of 0.557 V
+       and the tail at 0.08 to 0.12 V cut the drop at +-0.6 V differential from 8.5
+       to 16.7 dB to 1.4 to 7.8 dB. A drop of 1 dB has no room at 1.08 V in one stage
+       (design note 1.66), and the row ota1_gain_drop stays open.
+     - loop1, row ota1_gain_drop; model bench
+   * - DR24
+     - The integrator settled with tau of 1.0 to 1.36 ns where loop1 predicted 0.49 to
+       0.75 ns, and the DAC landed 0.5 to 0.75 ns into phi2.
+     - high
+     - The gap was the phi2 transfer gate's resistance with Cs1 (up to 3.4 kohm at
+       slow_cold). The transfer switch is a boosted NMOS of about 100 ohm, loop1 runs
+       through the cell's own switches and the ladder and fits tau_loop_ns, and the
+       integrator bench prints tau_ns beside settle_ns (design notes 1.63 and 1.64).
+     - integrator bench in both configurations, row settling
+   * - DR25
+     - A short pair lets the devices' output resistance, not the rppd load, set OTA1's
+       gain, and a single LV NMOS gives gm/gds of 9 or less at the low swing end.
+     - high
+     - The pair is short for c1 (0.58 to 0.76) and the gain window is met with the
+       load resistor at 8 units, with the corner span left at 1.39 dB. A stacked or
+       cascoded NMOS side has no headroom at 1.08 V, the r1 and A1 route puts eps1
+       under the loss table's window, and a replica loop that trims the tail is not
+       built (design notes 1.66 and 1.67).
+     - loop1, rows ota1_gain, ota1_gain_mismatch and summing_parasitic
+   * - DR28
+     - signoff failed core:spec:settling whatever the figure, since the core's bench
+       held cells without layout.
+     - medium
+     - benches/core_integrator.sp holds the drawn cells alone, with phases from bench
+       sources through their drivers' resistance, the bias current through a kit
+       mirror, vcmi1 from kit copies of its replica, the references and vcm and vocm
+       behind the ladder's resistance, and kit devices as comparator 1's input and
+       stage 2's sampling path. It reads settle_ns within 0.16 ns of the modulator's
+       integrator bench at every corner.
+     - signoff/core.toml
+   * - DR29
+     - C2a = 2 C2b assumed a stage-1 gain of r1 = 0.5, while g1 is about 0.42.
+     - medium
+     - C2b/C2a is 5/12 in 10 fF units in a common centroid, within 1% of g1 = 0.4205
+       at the window centre, and the ratios bench prints it (design note 1.68).
+     - ratios bench, row cap_ratio_input2

@@ -11,13 +11,14 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SPACE = 8.0  # um between cells
 
-# Cells and their columns: the array on the left, the rest stacked beside it
-PLACES = [
-    ("cap_array1", 0),
-    ("sc_switches1", 1),
-    ("bootstrap_switch", 1),
-    ("ota1", 1),
+# Rows of cells, the top row first, each from the left. ota1 stands beside
+# the array, mirrored so that its summing nodes and outputs face the
+# array's spines, and the switches lie below.
+ROWS = [
+    [("ota1", True), ("cap_array1", False)],
+    [("sc_switches1", False), ("bootstrap_switch", False)],
 ]
+WIDTH = 1200  # pixels
 
 # Gather the cells into one layout
 core = pya.Layout()
@@ -25,7 +26,7 @@ core.dbu = 0.001
 top = core.create_cell("core")
 label = core.layer(pya.LayerInfo(63, 0, "name"))
 boxes = {}
-for name, _ in PLACES:
+for name, _ in [cell for row in ROWS for cell in row]:
     part = pya.Layout()
     part.read(f"build/layout/{name}.gds")
     source = part.cell(name)
@@ -40,15 +41,21 @@ for cell in core.each_cell():
         for shape in texts:
             cell.shapes(layer).erase(shape)
 
-# Each column stacks its cells from the bottom, the names above them
-left = boxes["cap_array1"].width() + SPACE
-heights = [0.0, 0.0]
-for name, column in PLACES:
-    box = boxes[name]
-    x, y = column * left, heights[column]
-    top.insert(pya.DCellInstArray(core.cell(name).cell_index(), pya.DTrans(pya.DVector(x - box.left, y - box.bottom))))
-    top.shapes(label).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y + box.height() + 1.5))))
-    heights[column] += box.height() + SPACE
+# Each row stands on the one below, its cells bottom-aligned, the names
+# above them
+y = 0.0
+for row in reversed(ROWS):
+    x = 0.0
+    for name, mirrored in row:
+        box = boxes[name]
+        if mirrored:
+            placement = pya.DTrans(pya.DTrans.M90, pya.DVector(x + box.right, y - box.bottom))
+        else:
+            placement = pya.DTrans(pya.DVector(x - box.left, y - box.bottom))
+        top.insert(pya.DCellInstArray(core.cell(name).cell_index(), placement))
+        top.shapes(label).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y + box.height() + 1.5))))
+        x += box.width() + SPACE
+    y += max(boxes[name].height() for name, _ in row) + SPACE
 
 # Draw every level, with the kit's colours on white
 view = pya.LayoutView()
@@ -67,4 +74,5 @@ for layer in view.each_layer():
         layer.fill_color = 0x000000
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/core_layout.png", 1400, 700)
+extent = top.dbbox()
+view.save_image("doc/core_layout.png", WIDTH, round(WIDTH * extent.height() / extent.width()))

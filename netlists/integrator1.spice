@@ -5,7 +5,7 @@
 * sp/sn. Cf1p sits from sp to v1p, so OTA1 is connected with its outn on v1p:
 * v1 = v1p - v1n grows by r1 (vin - y FS) each period, less the leak.
 
-.subckt integrator1 ap an v1p v1n y y_b vcmi vcm refp refn ib
+.subckt integrator1 ap an v1p v1n y y_b vcmi vcm vocm refp refn ib
 + phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd wake wake_b vdda vssa
 
 * -----------------------------------------------------------------------------
@@ -14,7 +14,7 @@
 xswitches ap an bp bn sp sn vcmi vcm refp refn y y_b
 + phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b wake wake_b pd vdda vssa sc_switches1
 xcaps     ap an bp bn sp sn v1p v1n vssa cap_array1
-xota      sp sn v1n v1p vcm ib phi1 phi1_b phi2 phi2_b pd wake wake_b vdda vssa ota1
+xota      sp sn v1n v1p vocm ib phi1 phi1_b phi2 phi2_b pd wake wake_b vdda vssa ota1
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads

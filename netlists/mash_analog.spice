@@ -26,15 +26,15 @@ xcore vinp vinn refp refn ibias clk pd t t_en y1 y2 v1p v1n
 * -----------------------------------------------------------------------------
 xclock clk pd t_en phi1 phi1_b phi1d phi1d_b phi1s phi1s_b phi1z phi1z_b
 + phi2 phi2_b phi2d phi2d_b wake wake_b vdd_clock vssa clock_gen
-xbias  ibias pd vcmi ib1 ib2 vdd_bias vssa bias
-xref   refp refn pd vcm vtp vtn vdd_ladder vssa ref_ladder
+xbias  ibias pd vcmi vcmi1 ib1 ib2 vdd_bias vssa bias
+xref   refp refn pd vcm vtp vtn vocm vdd_ladder vssa ref_ladder
 
 * -----------------------------------------------------------------------------
 * Stage 1
 * -----------------------------------------------------------------------------
 xsamplep vinp ap phi1s phi1s_b vdd_sample vssa bootstrap_switch
 xsamplen vinn an phi1s phi1s_b vdd_sample vssa bootstrap_switch
-xint1    ap an v1p v1n y1 y1_b vcmi vcm refp refn ib1
+xint1    ap an v1p v1n y1 y1_b vcmi1 vcm vocm refp refn ib1
 + phi1 phi1_b phi1z phi1z_b phi2 phi2_b phi2d phi2d_b pd wake wake_b vdd_int1 vssa integrator1
 xcmp1    v1p v1n phi1 t t_en vtp vtn vcm y1 y1_b vdd_cmp1 vssa comparator
 

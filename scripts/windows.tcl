@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] model_bench.tcl]
 
 namespace eval windows {
     variable corners {typ slow_hot slow_cold fast_hot}
-    variable gains   {13.5 15.0}
+    variable gains   {10.8 12.2}
     variable seeds   {1 2 3}
     variable folder  [file join $model::root build windows]
     variable config  [file join $model::root signoff modulator.toml]
