@@ -124,8 +124,10 @@ xly2 y2 0 cparasitic c=10f
 * Relax reltol to 1e-3 for the whole macro, which halves its time points. The
 * figures are counts of bits, currents and a common mode read to 1 mV, which
 * 1e-3 resolves. Gear stays here, because undamped trap had not finished the
-* run at typ after 30 minutes.
-.option reltol=1e-3 klu
+* run at typ after 30 minutes. Use the Sparse solver: with the extracted
+* sc_switches1, KLU took seven times the Newton iterations in power-down
+* (design note 1.69).
+.option reltol=1e-3
 .tran 0.25n {tstop} 0 1n uic
 
 * Measures stay inside the control block: with a .meas card as well, ngspice

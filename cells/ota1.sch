@@ -206,7 +206,10 @@ N 1550 430 1720 430 {}
 N 1720 430 1720 360 {}
 N 1550 430 1550 500 {}
 N 1510 530 1510 470 {}
-N 1550 560 1550 900 {}
+N 1550 560 1550 615 {}
+N 1550 615 1550 670 {}
+N 1550 730 1550 900 {}
+N 1550 700 1590 700 {}
 N 1550 530 1650 530 {}
 N 1650 530 1650 900 {}
 N 1720 -260 2500 -260 {}
@@ -601,3 +604,11 @@ C {lab_pin.sym} 3110 1600 0 0 {name=l86 lab=vssa}
 C {lab_pin.sym} 3590 1600 0 1 {name=l87 lab=vdda}
 C {lab_wire.sym} 3362 1550 0 0 {name=l88 lab=vctrl}
 C {lab_wire.sym} 3362 1650 0 0 {name=l89 lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1530 700 0 0 {name=MTAILON l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1510 700 0 0 {name=l_tailon_g lab=pdb}
+C {lab_pin.sym} 1590 700 0 1 {name=l_tailon_b lab=vssa}
+C {lab_pin.sym} 1550 615 0 1 {name=l_tailsrc lab=tailsrc}
+T {tail off in power-down, where the
+wide tail alone sank 1.3 uA
+of pair leakage at fast_hot;
+about 5 mV at 620 uA} 1600 720 0 0 0.2 0.2 {}

@@ -170,7 +170,8 @@ ladder from refp and refn, and opens the ibias pin. The clock may keep running. 
 falls, a counter in clock_gen holds the phases in their sampling state for eight clk
 rises (about 100 ns), with each OTA output on its common-mode reference (vocm for OTA1,
 vcm for OTA2), each summing node on its vcmi and each CMFB sense node on the load
-replica's bias, so that every capacitor starts from its operating charge. A pd pulse shorter than a clock period restarts the count.
+replica's bias, so that every capacitor starts from its operating charge. A pd pulse
+shorter than a clock period restarts the count.
 
 The wake-up time is read from the first-integrator output common mode against the
 common mode measured while the macro ran before pd, as the last time after release that

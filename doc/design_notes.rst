@@ -940,7 +940,7 @@ budget. The table below gives the sizes that changed and the reason for each.
    * - Pair
      - split length, 40 plus 20 um at 0.5 um a side
      - one 56 um, 0.3 um device a side
-     - less gate on the summing node (c1 of 0.58 to 0.76)
+     - less gate on the summing node (c1 of 0.55 to 0.71)
    * - Tail
      - 480 um, about 260 uA at typ
      - 480 um, about 620 uA at typ (ib1 4.8 times the core current)
@@ -969,6 +969,10 @@ budget. The table below gives the sizes that changed and the reason for each.
      - 50 fF
      - 100 fF
      - the common-mode loop gain against the wider load gates
+   * - Tail power-down switch
+     - none
+     - 96 um NMOS under the tail, gated by pdb
+     - the power-down current at fast_hot (note 1.71)
 
 A first cut with the tail as a triode device gated by pdb put the tail at 0.02 to
 0.05 V, but the pair's current then followed the summing nodes' common mode, the
@@ -978,10 +982,12 @@ current source. More tail current slowed that first cut, since the transfer gate
 the pole, and sped the final circuit at slow_cold from 4.07 to 3.51 ns (ib1 of 4 and
 5.6 times the core current, 400 ns start). The macro draws 1.92 mW at typ against
 4 mW, where it drew 1.22 mW before (modulator bench at typ, OTA1 and sc_switches1 as
-schematics). With the core drawn again (note 1.70) and extracted, the integrator
-settles in 3.21, 4.25, 4.40 and 2.29 ns at typ, slow_hot, slow_cold and fast_hot
-(integrator bench of signoff/modulator.toml), with tau_ns of 0.48, 0.53, 0.49 and
-0.37 ns, and in 3.26, 4.25, 4.14 and 2.29 ns in the core's own bench.
+schematics). With the core drawn again (note 1.70), the tail's power-down switch
+(note 1.71) and the core extracted, the integrator settles in 3.29, 4.29, 4.50 and
+2.41 ns at typ, slow_hot, slow_cold and fast_hot (integrator bench of
+signoff/modulator.toml), with tau_ns of 0.48, 0.52, 0.50 and 0.48 ns, and in 3.35,
+4.29, 4.25 and 2.40 ns in the core's own bench. c1 reads 0.55 to 0.71, under the 0.8
+of the row summing_parasitic.
 
 1.66 OTA1 gain drop at the swing extremes
 -----------------------------------------
@@ -1029,17 +1035,17 @@ schematic, ties at the running summing-node level).
 The triode tail was dropped for the reason of note 1.65. A bias core made of unit
 copies of the new pair read 0.97, 2.33, 1.08 and 3.85 dB, but with 40% less OTA
 current (loop crossing 380 to 570 MHz), and its settling was not run. With the core
-extracted the final circuit reads 1.65, 4.35, 1.42 and 7.64 dB, and the row
-ota1_gain_drop stays open with these figures. The model bench carries the
+extracted and the tail's power-down switch the final circuit reads 1.49, 4.19, 1.39
+and 6.73 dB, and the row ota1_gain_drop stays open with these figures. The model bench carries the
 measured profile, and with it the calibrated peak SNDR holds at every corner (note
 1.68).
 
 1.67 OTA1 gain window over corners
 ----------------------------------
 
-loop1 reads OTA1's centre gain as 21.71, 20.71, 22.10 and 21.15 dB at typ, slow_hot,
-slow_cold and fast_hot, a span of 1.39 dB against the 1 dB window (OTA1 and
-sc_switches1 as schematics). The load resistor went from 17 to 9 and then 8 units
+loop1 reads OTA1's centre gain as 21.63, 20.60, 22.03 and 21.11 dB at typ, slow_hot,
+slow_cold and fast_hot, a span of 1.43 dB against the 1 dB window, and 21.54 to
+21.73 dB over ten samples at typ (core extracted). The load resistor went from 17 to 9 and then 8 units
 (21.99 to 21.71 dB at typ). A bias core of unit copies of the pair, so that gm tracks
 the rppd core resistor, left the span at 1.4 dB (20.0 to 21.4 dB), so the span comes
 from the devices' output resistance, which carries about half of the load. A replica
@@ -1054,9 +1060,10 @@ stage-1 gain g1 = 0.4205 at the window centre (21.2 dB) and the corners' mean c1
 row. The model bench with the redesigned OTA1 as schematic printed g1 of 0.4207,
 0.4167, 0.4254 and 0.4139 at typ, slow_hot, slow_cold and fast_hot, and read a
 calibrated peak of 62.57, 62.58, 63.19 and 62.15 dB and a gain from calibration of
-8.79, 8.96, 9.35 and 9.34 dB, seed 1. With the core extracted it reads 62.32, 62.34,
-62.28 and 62.18 dB and 8.49, 8.28, 8.41 and 9.48 dB. Both rows hold at every corner,
-the calibrated one by 0.18 to 0.34 dB, within the 0.5 dB that one record scatters.
+8.79, 8.96, 9.35 and 9.34 dB, seed 1. With the core extracted and the tail's
+power-down switch it reads 62.76, 62.43, 63.24 and 62.05 dB and 9.14, 9.31, 9.32 and
+9.66 dB. Both rows hold at every corner, the calibrated one by 0.05 to 1.24 dB, within
+the 0.5 dB that one record scatters at fast_hot.
 
 1.69 Time step too small at refp with the boosted switches
 ----------------------------------------------------------
@@ -1066,7 +1073,12 @@ small at refp, at 101 ns at slow_hot and at 3.49 us at fast_hot, under gear with
 trtol 20 (note 1.43). The default trtol ran through the slow_hot case, as did damped
 trap, and the Sparse solver in place of KLU stopped at the same instant. Over the
 first 100 ns at slow_hot the default trtol took 4.38 CPU seconds against 4.04 s, so
-the modulator deck now keeps trtol at its default.
+the modulator deck now keeps trtol at its default. The powercycle deck, at the default
+trtol, ran more than 25 CPU minutes at each corner and stopped at refp at slow_cold.
+Over its first 20 ns, in power-down, KLU took 2,645 Newton iterations for 147 time
+points with the extracted sc_switches1, against 365 for 106 with its schematic, and
+the Sparse solver took 360 with the extraction. The powercycle deck now runs the
+Sparse solver, and a run takes about one CPU minute.
 
 1.70 OTA1 drawn again
 ---------------------
@@ -1083,3 +1095,17 @@ against 10.64 um2 and 59 um), and the layout now names the output and tail sides
 source so that they take the inner strips. Extracted wiring fell from 26 to 11 fF on
 each summing node and from 119 to 63 fF on each output. sc_switches1 grew to hold the
 two bootstrap circuits, each beside its switch and its capacitor.
+
+1.71 Power-down current after the redesign
+------------------------------------------
+
+The first powercycle runs of the redesigned core read 2.69 uA at fast_hot against
+2 uA, 1.58 uA of it in integrator 1. OTA1 alone in power-down at fast_hot drew
+1.37 uA: its outputs sit at vdda, so the short pair carries its leakage at the full
+supply into the 480 um tail, which sinks it with 11 mV across. Removing the tail took
+the figure to 33 nA, while pulling the tail node to vdda raised it to 12 uA, and a
+pair 0.35 to 0.5 um long did not lower it. A 96 um NMOS gated by pdb now stands under
+the tail, with 4.5 mV across it at typ and 3.2 mV at slow_cold in operation (loop1's
+operating point). OTA1 alone then draws 0.105 uA at fast_hot, integrator 1 0.26 uA,
+and the macro 1.37 uA (powercycle bench, core extracted). The powercycle deck uses the
+Sparse solver (note 1.69).

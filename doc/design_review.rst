@@ -421,7 +421,7 @@ notes 1.63 to 1.68.
      - high
      - A short pair, wider loads, the output common mode at a ladder tap of 0.557 V
        and the tail at 0.08 to 0.12 V cut the drop at +-0.6 V differential from 8.5
-       to 16.7 dB to 1.4 to 7.8 dB. A drop of 1 dB has no room at 1.08 V in one stage
+       to 16.7 dB to 1.4 to 6.7 dB. A drop of 1 dB has no room at 1.08 V in one stage
        (design note 1.66), and the row ota1_gain_drop stays open.
      - loop1, row ota1_gain_drop; model bench
    * - DR24
@@ -437,8 +437,8 @@ notes 1.63 to 1.68.
      - A short pair lets the devices' output resistance, not the rppd load, set OTA1's
        gain, and a single LV NMOS gives gm/gds of 9 or less at the low swing end.
      - high
-     - The pair is short for c1 (0.58 to 0.76) and the gain window is met with the
-       load resistor at 8 units, with the corner span left at 1.39 dB. A stacked or
+     - The pair is short for c1 (0.55 to 0.71), and the load resistor at 8 units
+       centres the gain in the window at typ, with the corner span left at 1.43 dB. A stacked or
        cascoded NMOS side has no headroom at 1.08 V, the r1 and A1 route puts eps1
        under the loss table's window, and a replica loop that trims the tail is not
        built (design notes 1.66 and 1.67).
@@ -451,7 +451,7 @@ notes 1.63 to 1.68.
        sources through their drivers' resistance, the bias current through a kit
        mirror, vcmi1 from kit copies of its replica, the references and vcm and vocm
        behind the ladder's resistance, and kit devices as comparator 1's input and
-       stage 2's sampling path. It reads settle_ns within 0.16 ns of the modulator's
+       stage 2's sampling path. It reads settle_ns within 0.25 ns of the modulator's
        integrator bench at every corner.
      - signoff/core.toml
    * - DR29

@@ -962,7 +962,8 @@ set devices {
     {PINV       sg13_lv_pmos  1    0.13  1 pdb      pd       vdda   vdda}
     {MBIAS      sg13_lv_nmos 48    0.5   8 ib       ib       vssa   vssa}
     {MBIASOFF   sg13_lv_nmos  0.5  0.13  1 ib       pd       vssa   vssa}
-    {MTAIL      sg13_lv_nmos 480   0.5  48 vssa     ib       tail   vssa}
+    {MTAIL      sg13_lv_nmos 480   0.5  48 tailsrc  ib       tail   vssa}
+    {MTAILON    sg13_lv_nmos 96    0.13 16 vssa     pdb      tailsrc vssa}
     {MPAIR1     sg13_lv_nmos 56    0.3   8 tail     inp      outn   vssa}
     {MPAIR2     sg13_lv_nmos 56    0.3   8 tail     inn      outp   vssa}
     {MLOAD1     sg13_lv_pmos 150   0.5  20 vdda     vgate    outn   vdda}
@@ -1024,9 +1025,9 @@ set capacitors {
 # short channel, with a quiet track between the outputs. Above it stand the
 # bias tier and the switch tier side by side, and the capacitors lie in a
 # tier of their own above the switches.
-set core_nmos        {MPAIR1 MPAIR2 MPAIR2 MPAIR1 MTAIL}
+set core_nmos        {MPAIR1 MPAIR2 MPAIR2 MPAIR1 MTAIL MTAILON}
 set core_pmos        {MLOAD1 MLOAD2 MLOAD2 MLOAD1}
-set core_tracks      {inp vssa inn ib tail outn vdda outp vgate}
+set core_tracks      {inp vssa inn pdb ib tailsrc tail outn vdda outp vgate}
 set bias_nmos        {MINV MBIASOFF MONN MONBN MBIAS MREFSINK MREFON MSPLITN}
 set bias_pmos        {PINV MONP MONBP MOFFVBP MREF MOFFVGATE MOFFVCTRL MSPLITP}
 set switch_nmos      {MS1BN MS3BN MS1AN MS3AN MWAKEPN MWAKECN MWAKENN MS4AN MS2AN MS4BN MS2BN}

@@ -93,13 +93,16 @@ check settle_rising  [near $rising $expected 0.01e-9] "$rising against $expected
 check settle_falling [near $falling $expected 0.01e-9] "$falling against $expected"
 check settle_no_step [fails {waveform::settle_time $times [lrepeat [llength $times] 0.3] 1e-9 7e-9 0.002} "no step*"]
 
-# Two integrate phases of unequal speed, in both orders: the slower one counts.
-proc settle_case {taus} {
+# Integrate phases of 5.9 ns, each with its own time constant. The DAC lands
+# as a wrong-way blip of size kick, gone by 1 ns, and with tau 1.36 ns the
+# phase ends 1.3% of its step short of the asymptote. A column named in drop
+# is left out of the table.
+proc tau_case {taus {kick 0.0} {step 0.57} {drop ""}} {
     set folder [scratch]
     write [file join $folder integrator_params.txt] "first_phase 0\nvdd 1.2\nfraction 0.002\n"
+    set names {time v(v1p) v(v1n) v(phi2)}
+    set keep [lsearch -all -not -exact $names $drop]
     set rows {}
-    set level -0.285
-    set phase_rows {}
     for {set k 0} {$k <= 25000} {incr k} {
         set time [expr {$k * 1e-12}]
         set index [expr {int($time / 12.5e-9)}]
@@ -107,12 +110,23 @@ proc settle_case {taus} {
         set phi2 [expr {$offset >= 6.4e-9 && $offset < 12.3e-9 ? 1.2 : 0.0}]
         set tau [lindex $taus [expr {min($index, [llength $taus] - 1)}]]
         set sign [expr {$index % 2 ? -1.0 : 1.0}]
-        set from [expr {-0.285 * $sign}]
-        set value [expr {$offset < 6.4e-9 ? $from : $from + 0.57 * $sign * (1 - exp(-($offset - 6.4e-9) / $tau))}]
-        lappend rows [list $time [expr {0.6 + $value / 2}] [expr {0.6 - $value / 2}] $phi2]
+        set from [expr {-$step / 2 * $sign}]
+        set value $from
+        if {$offset >= 6.4e-9} {
+            set into [expr {$offset - 6.4e-9}]
+            set value [expr {$from + $sign * ($step * (1 - exp(-$into / $tau))
+                - $kick * (exp(-$into / 0.1e-9) - exp(-$into / 0.05e-9)))}]
+        }
+        set row [list $time [expr {0.6 + $value / 2}] [expr {0.6 - $value / 2}] $phi2]
+        lappend rows [lmap column $keep {lindex $row $column}]
     }
-    write [file join $folder integrator_samples.txt] [table_text {time v(v1p) v(v1n) v(phi2)} $rows]
+    write [file join $folder integrator_samples.txt] [table_text [lmap column $keep {lindex $names $column}] $rows]
     return [settle_figures $folder]
+}
+
+# Two integrate phases of unequal speed, in both orders: the slower one counts.
+proc settle_case {taus} {
+    return [tau_case $taus]
 }
 set slow_first [settle_case {0.8e-9 0.4e-9}]
 set slow_last  [settle_case {0.4e-9 0.8e-9}]
@@ -165,36 +179,6 @@ check tau_worst_slow_first [near [dict get $slow_first tau_ns] 0.8 0.016] $slow_
 check tau_worst_slow_last  [near [dict get $slow_last tau_ns] 0.8 0.016] $slow_last
 check tau_edge_kick        [near [dict get $kicked tau_ns] 0.4 0.008] $kicked
 
-# Phases of 5.9 ns as in settle_case, each with its own time constant. The DAC
-# lands as a wrong-way blip of size kick, gone by 1 ns, and with tau 1.36 ns
-# the phase ends 1.3% of its step short of the asymptote. A column named in
-# drop is left out of the table.
-proc tau_case {taus {kick 0.0} {step 0.57} {drop ""}} {
-    set folder [scratch]
-    write [file join $folder integrator_params.txt] "first_phase 0\nvdd 1.2\nfraction 0.002\n"
-    set names {time v(v1p) v(v1n) v(phi2)}
-    set keep [lsearch -all -not -exact $names $drop]
-    set rows {}
-    for {set k 0} {$k <= 25000} {incr k} {
-        set time [expr {$k * 1e-12}]
-        set index [expr {int($time / 12.5e-9)}]
-        set offset [expr {$time - $index * 12.5e-9}]
-        set phi2 [expr {$offset >= 6.4e-9 && $offset < 12.3e-9 ? 1.2 : 0.0}]
-        set tau [lindex $taus [expr {min($index, [llength $taus] - 1)}]]
-        set sign [expr {$index % 2 ? -1.0 : 1.0}]
-        set from [expr {-$step / 2 * $sign}]
-        set value $from
-        if {$offset >= 6.4e-9} {
-            set into [expr {$offset - 6.4e-9}]
-            set value [expr {$from + $sign * ($step * (1 - exp(-$into / $tau))
-                - $kick * (exp(-$into / 0.1e-9) - exp(-$into / 0.05e-9)))}]
-        }
-        set row [list $time [expr {0.6 + $value / 2}] [expr {0.6 - $value / 2}] $phi2]
-        lappend rows [lmap column $keep {lindex $row $column}]
-    }
-    write [file join $folder integrator_samples.txt] [table_text [lmap column $keep {lindex $names $column}] $rows]
-    return [settle_figures $folder]
-}
 
 # Known time constants read back within 2%, with and without the blip
 set figures [tau_case {1.36e-9 1.36e-9} 0.3]
