@@ -150,7 +150,7 @@ crossings record (doc/crossings.rst).
 =========
 
 Every row of the specification and every row the project adds is given below at
-each corner, from the CI run of commit 3678086 (`.ci/run` on a clean clone, which
+each corner, from the CI run of commit d25e363 (`.ci/run` on a clean clone, which
 runs `make check` and one `signoff run` of each configuration). The Source column
 says what was simulated. "Transistors, core extracted" means the whole analog macro
 with the four drawn cells (bootstrap_switch, ota1, cap_array1, sc_switches1) taken
@@ -193,35 +193,37 @@ simulates the whole macro on transistors with the core extracted. Where a state 
      - pd pulse under one period
      - Row figure (slowest)
    * - typ
-     - 212
-     - 212
-     - 212
-     - 166.5
-     - 212
+     - none, 10 decisions after wake-up
+     - none, 10 decisions after wake-up
+     - none, 6 decisions after wake-up
+     - none, 5 decisions after wake-up
+     - none
    * - slow_hot
-     - 262
-     - 224.5
+     - none, 10 decisions after wake-up
      - none, 11 decisions after wake-up
-     - none, density 0.375 at +0.5 FS
+     - none, 6 decisions after wake-up
+     - none, 7 decisions after wake-up
      - none
    * - slow_cold
-     - none, 14 decisions after wake-up
-     - 212
-     - none, CM outside the band at the segment's end
+     - 237
+     - 287
+     - 162
      - none, CM outside the band at the segment's end
      - none
    * - fast_hot
-     - none, density 0.4375 at +0.5 FS
-     - none, density 0.4375 at +0.5 FS
-     - 99.5
-     - 104
+     - none, 10 decisions after wake-up
+     - none, 11 decisions after wake-up
+     - none, 7 decisions after wake-up
+     - none, 6 decisions after wake-up
      - none
 
-The specification allows 200 ns, so the row is open at every corner. The long pole is
-vcm, which the wake hold leaves about 45 mV high and which then relaxes over about
-150 ns. A segment after wake-up that holds fewer than 16 decisions, or whose density
-is more than 0.05 FS from the input, gives no figure, since one decision in 16 is
-already 0.0625 FS.
+The specification allows 200 ns, so the row is open at every corner. After the OTA1
+redesign the first-integrator output common mode returns to its band about 375 ns
+after pd falls at typ (curve below), against 212 ns before it. The output common mode
+of OTA1 now follows vocm, a ladder tap behind about 7 kohm that the wake switches
+load, and vcmi1 carries 2 pF. The cause of the slower return is not isolated. A segment after wake-up that holds fewer than 16
+decisions, or whose density is more than 0.05 FS from the input, gives no figure,
+since one decision in 16 is already 0.0625 FS.
 
 The curve below shows the wake-up at typ after 1 us of power-down, sampled once a
 period late in phi2, from the same run (transistors, core extracted).
@@ -252,20 +254,20 @@ clock running. The digital supply of the engine is not simulated.
      - slow_cold
      - fast_hot
    * - Running, analog supply power
-     - 1.224 mW
-     - 1.068 mW
-     - 0.749 mW
-     - 1.985 mW
+     - 1.844 mW
+     - 1.581 mW
+     - 1.107 mW
+     - 2.978 mW
    * - Calibrating, analog supply power
-     - 1.226 mW
-     - 1.072 mW
-     - 0.756 mW
-     - 1.997 mW
+     - 1.850 mW
+     - 1.592 mW
+     - 1.136 mW
+     - 3.023 mW
    * - Powered down, analog supply current
-     - 0.032 uA
-     - 0.042 uA
-     - 0.001 uA
-     - 1.51 uA
+     - 0.034 uA
+     - 0.044 uA
+     - 0.002 uA
+     - 1.37 uA
 
 The specification limits the running power to 4 mW at typ and the power-down current
 to 2 uA at fast_hot.
@@ -315,41 +317,41 @@ worse tone's calibrated peak.
      - SFDR at -1 dBFS
      - g1
    * - typ
-     - 61.43 dB
-     - -0.75 dBFS
-     - 52.18 dB
-     - 7.35 dB
-     - 71.70 dBc
-     - 0.431
-   * - slow_hot
-     - 60.91 dB
-     - 0 dBFS
-     - 51.28 dB
-     - 8.20 dB
-     - 68.41 dBc
-     - 0.425
-   * - slow_cold
-     - 62.25 dB
-     - -0.75 dBFS
-     - 52.70 dB
-     - 7.73 dB
-     - 74.35 dBc
-     - 0.436
-   * - fast_hot
-     - 59.20 dB
+     - 62.76 dB
      - -0.25 dBFS
-     - 48.66 dB
-     - 7.52 dB
-     - 62.40 dBc
+     - 51.90 dB
+     - 9.14 dB
+     - 77.06 dBc
+     - 0.421
+   * - slow_hot
+     - 62.43 dB
+     - -0.25 dBFS
+     - 51.37 dB
+     - 9.31 dB
+     - 71.18 dBc
      - 0.417
+   * - slow_cold
+     - 63.24 dB
+     - 0 dBFS
+     - 51.20 dB
+     - 9.32 dB
+     - 74.55 dBc
+     - 0.426
+   * - fast_hot
+     - 62.05 dB
+     - -0.5 dBFS
+     - 50.81 dB
+     - 9.66 dB
+     - 75.50 dBc
+     - 0.415
 
-The calibrated row misses the specification's 62 dB at typ, slow_hot and fast_hot, and
-the gain misses 8 dB at typ, slow_cold and fast_hot. The gain is the calibrated peak
-less the uncalibrated peak of the same tone, and the worse tone sets each figure. g1 is
-the stage-1 gain r1 / (1 + (1 + r1 + c1) / A1) at OTA1's centre gain, against the
-drawn C2b/C2a of 0.5. The losses behind these figures, and the targets that they set
-for OTA1 (a centre gain of 20.7 to 21.7 dB, a drop of at most 1 dB at +-0.30 V a side
-and C2b/C2a at g1), are given in design note 1.60 of the design notes.
+Both calibration rows hold at every corner, the calibrated one by 0.05 dB at fast_hot,
+within the 0.5 dB by which one record scatters. The gain is the calibrated peak less
+the uncalibrated peak of the same tone, and the worse tone sets each figure. g1 is the
+stage-1 gain r1 / (1 + (1 + r1 + c1) / A1) at OTA1's centre gain, against the drawn
+C2b/C2a of 5/12 = 0.417. The losses behind these figures, and the targets that they
+set for OTA1, are given in design note 1.60 of the design notes, and the figures of
+the redesigned OTA1 in design notes 1.65 to 1.68.
 
 The curves below give the SNDR against input level at typ, calibrated and with
 the nominal taps, for both tones.
@@ -372,12 +374,12 @@ transistors', so the model leaks a little less at DC.
 
 Calibration needs no input signal. While t_en is high, the Cs1 input plates sit on
 vcm and the bootstrapped switches are off, so the input that still reaches Cs1 is at
-most 0.0036 FS at -1 dBFS (calibration bench, CI run). The sequence is as follows.
+most 0.0008 FS at -1 dBFS (calibration bench, CI run). The sequence is as follows.
 
 1. cal is raised. It passes a two-flop synchroniser, and t_en rises on the next
    falling clk edge.
 2. The taps of that moment are kept. The engine drives the PRBS15 bit t into the
-   auxiliary pair of comparator 1, where it makes a step of 149 to 163 mV on v1 (calibration bench, CI run).
+   auxiliary pair of comparator 1, where it makes a step of 125 to 139 mV on v1 (calibration bench, CI run).
 3. Each period, tap k adds mu times the low-passed word (binomial of order 8), with
    the sign of t delayed by the pipeline lag, plus 4 periods of the filter's group
    delay, plus k. mu steps from 2^-10 to 2^-20 in 11

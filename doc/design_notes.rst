@@ -1109,3 +1109,17 @@ the tail, with 4.5 mV across it at typ and 3.2 mV at slow_cold in operation (loo
 operating point). OTA1 alone then draws 0.105 uA at fast_hot, integrator 1 0.26 uA,
 and the macro 1.37 uA (powercycle bench, core extracted). The powercycle deck uses the
 Sparse solver (note 1.69).
+
+1.72 Wake-up after the OTA1 redesign
+------------------------------------
+
+After the redesign the first-integrator output common mode returns to its 10 mV band
+about 375 ns after pd falls at typ, against 212 ns before (powercycle bench of the CI
+run of commit d25e363, core extracted). The cause was not isolated. Among the changes,
+OTA1's wake switches now put its outputs on vocm, a ladder tap behind about 7 kohm
+with 0.5 pF, where vcm has 2 pF, and vcmi1 carries 2 pF behind its replica. The
+segments after each release then hold only 5 to
+11 decisions, and the bench prints no figure at typ, slow_hot and fast_hot. At
+slow_cold it reads 237, 287 and 162 ns from the three states, and no figure for the
+short pulse. The row wakeup stays open, and the wake reset is reworked by the wake-up
+work.

@@ -14,7 +14,7 @@
      - Status
    * - first-stage density error at half-scale DC, 256 cycles, typical alone
      - at most 0.05 FS
-     - 0.0234
+     - 0.0156
      - 
      - 
      - 
@@ -23,10 +23,10 @@
      - met
    * - first-stage density error at half-scale DC, 256 cycles, every corner
      - at most 0.05 FS
-     - 0.0234
-     - 0.0234
-     - 0.0234
      - 0.0156
+     - 0.0234
+     - 0.0234
+     - 0.0234
      - 
      - transistors, core extracted
      - met
@@ -41,7 +41,7 @@
      - met
    * - analog supply power in operation
      - at most 4.0 mW
-     - 1.22
+     - 1.84
      - 
      - 
      - 
@@ -50,10 +50,10 @@
      - met
    * - sampled-value THD, 1.1 MHz at -1 dBFS, switch pair into 0.4 pF per side
      - at most -70 dBc
-     - -107.1
-     - -109.6
-     - -103.4
-     - -112.5
+     - -109.1
+     - -110.7
+     - -100.2
+     - -114.0
      - 
      - core extracted
      - met
@@ -63,51 +63,51 @@
      - 
      - 
      - 
-     - 10 samples, -108.6 to -105.4
+     - 10 samples, -111.1 to -107.8
      - core extracted
      - met
    * - first integrator settles within 0.2% of its own final value
      - at most 5.0 ns
-     - 5.70
-     - 5.65
-     - 5.70
-     - 5.34
+     - 3.29
+     - 4.29
+     - 4.50
+     - 2.41
      - 
      - core extracted
-     - open, missed
+     - met
    * - first OTA differential loop phase margin
      - at least 55 deg
-     - 112.6
-     - 96.28
-     - 93.03
-     - 106.6
+     - 109.1
+     - 112.0
+     - 110.2
+     - 109.0
      - 
      - core extracted
      - met
    * - first integrator common-mode loop phase margin
      - at least 55 deg
-     - 137.6
-     - 148.7
-     - 141.3
-     - 143.8
+     - 157.4
+     - 159.8
+     - 147.5
+     - 166.2
      - 
      - core extracted
      - met
    * - second OTA differential loop phase margin
      - at least 55 deg
-     - 93.40
+     - 94.71
      - 86.70
-     - 83.79
-     - 89.07
+     - 83.80
+     - 89.71
      - 
      - schematic
      - met
    * - second integrator common-mode loop phase margin
      - at least 55 deg
-     - 112.8
      - 113.2
-     - 122.3
-     - 106.7
+     - 113.6
+     - 122.8
+     - 107.1
      - 
      - schematic
      - met
@@ -122,10 +122,10 @@
      - open, not measured
    * - first-integrator output CM error 1 us after the supply ramp from 0 V, modulator running
      - at most 10 mV
-     - 7.06
-     - 1.68
-     - 3.77
-     - 3.76
+     - 0.0363
+     - 0.532
+     - 1.87
+     - 0.179
      - 
      - transistors, core extracted
      - met
@@ -134,52 +134,52 @@
      - 
      - 
      - 
-     - 1.51
+     - 1.37
      - 
      - transistors, core extracted
      - met
    * - peak SNDR after calibration, model with sampled kT/C noise
      - at least 62 dB
-     - 61.43
-     - 60.91
-     - 62.25
-     - 59.20
+     - 62.76
+     - 62.43
+     - 63.24
+     - 62.05
      - 
      - model
-     - open, missed
+     - met
    * - peak SNDR raised by calibration, same run
      - at least 8 dB
-     - 7.35
-     - 8.20
-     - 7.73
-     - 7.52
+     - 9.14
+     - 9.31
+     - 9.32
+     - 9.66
      - 
      - model
-     - open, missed
+     - met
    * - peak SNDR after calibration, stretch
      - at least 65 dB
-     - 61.43
-     - 60.91
-     - 62.25
-     - 59.20
+     - 62.76
+     - 62.43
+     - 63.24
+     - 62.05
      - 
      - model
      - stretch, missed
    * - SFDR after calibration at -1 dBFS, stretch
      - at least 75 dBc
-     - 71.70
-     - 68.41
-     - 74.35
-     - 62.40
+     - 77.06
+     - 71.18
+     - 74.55
+     - 75.50
      - 
      - model
      - stretch, missed
    * - model against transistors, first-stage density at -0.5, 0 and 0.5 FS
      - at most 0.02 FS
-     - 0.0156
-     - 0.0156
-     - 0.0156
-     - 0.0156
+     - 0.0078
+     - 0.0078
+     - 0.0078
+     - 0.0078
      - 
      - transistors, core extracted, and model
      - met
@@ -228,22 +228,40 @@
      - 
      - routed engine
      - met
-   * - OTA1 DC gain, 23 +/- 0.5 dB at every corner, so that the calibrated SNDR rows hold
-     - at least 22.5 dB, at most 23.5 dB
-     - 23.19
-     - 21.88
-     - 23.55
-     - 21.82
+   * - OTA1 DC gain, 21.2 +/- 0.5 dB at every corner, the window that puts the stage-1 leak at 0.035 to 0.038 (loss table)
+     - at least 20.7 dB, at most 21.7 dB
+     - 21.63
+     - 20.60
+     - 22.03
+     - 21.11
      - 
      - core extracted
      - open, missed
-   * - OTA1 DC gain, 23 +/- 0.5 dB in every mismatch sample
-     - at least 22.5 dB, at most 23.5 dB
+   * - OTA1 DC gain, 21.2 +/- 0.5 dB in every mismatch sample
+     - at least 20.7 dB, at most 21.7 dB
      - 
      - 
      - 
      - 
-     - 10 samples, 23.09 to 23.27
+     - 10 samples, 21.54 to 21.73
+     - core extracted
+     - open, missed
+   * - OTA1 gain drop from the centre to the worse end of the 0 dBFS swing, 0.6 +/- 0.30 V a side (loss table)
+     - at most 1.0 dB
+     - 1.49
+     - 4.19
+     - 1.39
+     - 6.73
+     - 
+     - core extracted
+     - open, missed
+   * - stage-1 summing-node capacitance over Cf1, at most the value with which the first integrator settles within its budget
+     - at most 0.8
+     - 0.642
+     - 0.550
+     - 0.591
+     - 0.712
+     - 
      - core extracted
      - met
    * - OTA2 DC gain, which keeps the stage-2 leak under the calibration floor
@@ -257,10 +275,10 @@
      - met
    * - largest step of the settling record, at least 0.7 of the 0.57 V full-scale step
      - at least 0.4 V
-     - 0.510
-     - 0.481
-     - 0.461
-     - 0.488
+     - 0.506
+     - 0.496
+     - 0.495
+     - 0.506
      - 
      - core extracted
      - met
@@ -277,7 +295,7 @@
      - at least 138 mV
      - 167.3
      - 167.9
-     - 168.5
+     - 168.2
      - 169.6
      - 
      - schematic
@@ -288,33 +306,33 @@
      - 
      - 
      - 
-     - 10 samples, 162.3 to 171.1
+     - 10 samples, 163.8 to 174.3
      - schematic
      - met
    * - step of v1 that t makes in calibration, with its sign, at least 0.9 of the r1 FS / 2 that a t above the idle swing gives
      - at least 135 mV
-     - 149.2
-     - 162.5
-     - 154.1
-     - 152.4
+     - 126.7
+     - 125.3
+     - 139.3
+     - 131.8
      - 
      - transistors, core extracted
-     - met
+     - open, missed
    * - -1 dBFS input that still reaches Cs1 in calibration, at most -40 dBFS
      - at most 0.01 FS
-     - 0.0002
-     - 0.0036
-     - 0.0016
-     - 0.0003
+     - 0.0001
+     - 0.0001
+     - 0.0007
+     - 0.0001
      - 
      - transistors, core extracted
      - met
    * - clock to decision with 1 mV at the input
      - at most 1.0 ns
-     - 0.411
+     - 0.401
      - 0.716
-     - 0.966
-     - 0.247
+     - 0.965
+     - 0.235
      - 
      - schematic
      - met
@@ -324,6 +342,15 @@
      - 0.496
      - 0.496
      - 0.496
+     - 
+     - capacitor netlists, core extracted
+     - met
+   * - C2b over C2a as drawn, equal within 2% to the stage-1 gain g1 = 0.4205 at the OTA1 window centre (21.2 dB) and the mean c1 of the corners (0.67)
+     - at least 0.4120, at most 0.4289
+     - 0.417
+     - 0.417
+     - 0.417
+     - 0.417
      - 
      - capacitor netlists, core extracted
      - met
@@ -338,10 +365,10 @@
      - met
    * - first integrator with the drawn switch pair settles within 0.2% of its own final value, extracted
      - at most 5.0 ns
-     - 5.70
-     - 5.65
-     - 5.70
-     - 5.34
+     - 3.35
+     - 4.29
+     - 4.25
+     - 2.40
      - 
      - core extracted
-     - open, missed
+     - met

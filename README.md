@@ -37,41 +37,42 @@ vinn ----->| switch x2 |    | ota1, cap_array1,  |  |    | 1 (+aux)  |   |
 
 ## 2 Results
 
-The CI run of commit 3678086 (`.ci/run` on a clean clone with an empty HOME) ended
-SIGNOFF OPEN for both configurations, so the macro is not signed off. The table below
-gives each row of the specification from that run, with its limit, its worst figure
-over the corners typ, slow_hot, slow_cold and fast_hot (or over the mismatch samples
-at typ), whether it is met, and what was simulated. A row that names one corner is run
-at that corner alone, and the engine's rows are run once, since no transistor corner
-bears on them.
+The CI run of commit d25e363 (`.ci/run` on a clean clone with an empty HOME) ended
+SIGNOFF PASS for the drawn core (signoff/core.toml) and SIGNOFF OPEN for the macro
+(signoff/modulator.toml), so the macro is not signed off. The table below gives each
+row of the specification from that run, with its limit, its worst figure over the
+corners typ, slow_hot, slow_cold and fast_hot (or over the mismatch samples at typ),
+whether it is met, and what was simulated. A row that names one corner is run at that
+corner alone, and the engine's rows are run once, since no transistor corner bears on
+them.
 
 | Row | Quantity | Limit | Worst figure | Met | Source |
 |---|---|---|---|---|---|
-| density_typ | first-stage density error at half-scale DC, 256 cycles, at typ | at most 0.05 FS | 0.0234 FS | yes | transistors, core extracted |
-| density | the same at every corner | at most 0.05 FS | as density_typ, reached at slow_hot and slow_cold too | yes | transistors, core extracted |
+| density_typ | first-stage density error at half-scale DC, 256 cycles, at typ | at most 0.05 FS | 0.0156 FS | yes | transistors, core extracted |
+| density | the same at every corner | at most 0.05 FS | 0.0234 FS (slow_hot, slow_cold, fast_hot) | yes | transistors, core extracted |
 | density_mismatch | the same in 4 mismatch samples | at most 0.05 FS | 0.0234 FS | yes | transistors, core extracted |
-| power | analog supply power in operation, at typ | at most 4.0 mW | 1.22 mW | yes | transistors, core extracted |
-| thd | sampled-value THD, 1.1 MHz at -1 dBFS, switch pair into 0.4 pF per side | at most -70 dBc | -103.4 dBc (slow_cold) | yes | core extracted |
-| thd_mismatch | the same in 10 mismatch samples | at most -70 dBc | -105.4 dBc | yes | core extracted |
-| settling | first integrator settles within 0.2% of its own final value | at most 5.0 ns | 5.70 ns (typ and slow_cold) | no | core extracted |
-| ota1_phase_margin | first OTA differential loop phase margin | at least 55 deg | 93.03 deg (slow_cold) | yes | core extracted |
-| cmfb1_phase_margin | first integrator common-mode loop phase margin | at least 55 deg | 137.6 deg (typ) | yes | core extracted |
+| power | analog supply power in operation, at typ | at most 4.0 mW | 1.84 mW | yes | transistors, core extracted |
+| thd | sampled-value THD, 1.1 MHz at -1 dBFS, switch pair into 0.4 pF per side | at most -70 dBc | -100.2 dBc (slow_cold) | yes | core extracted |
+| thd_mismatch | the same in 10 mismatch samples | at most -70 dBc | -107.8 dBc | yes | core extracted |
+| settling | first integrator settles within 0.2% of its own final value | at most 5.0 ns | 4.50 ns (slow_cold) | yes | core extracted |
+| ota1_phase_margin | first OTA differential loop phase margin | at least 55 deg | 109.0 deg (fast_hot) | yes | core extracted |
+| cmfb1_phase_margin | first integrator common-mode loop phase margin | at least 55 deg | 147.5 deg (slow_cold) | yes | core extracted |
 | ota2_phase_margin | second OTA differential loop phase margin | at least 55 deg | 83.79 deg (slow_cold) | yes | schematic |
-| cmfb2_phase_margin | second integrator common-mode loop phase margin | at least 55 deg | 106.7 deg (fast_hot) | yes | schematic |
+| cmfb2_phase_margin | second integrator common-mode loop phase margin | at least 55 deg | 107.1 deg (fast_hot) | yes | schematic |
 | wakeup | power-down release to first-integrator output CM within 10 mV of final | at most 200 ns | no figure at any corner | no figure | transistors, core extracted |
-| startup | first-integrator output CM error 1 us after the supply ramp from 0 V, modulator running | at most 10 mV | 7.06 mV (typ) | yes | transistors, core extracted |
-| powerdown_current | analog supply current in power-down, clock running, at fast_hot | at most 2.0 uA | 1.51 uA | yes | transistors, core extracted |
-| sndr_cal | peak SNDR after calibration, model with sampled kT/C noise | at least 62 dB | 59.20 dB (fast_hot), met at slow_cold only | no | model |
-| sndr_gain | peak SNDR raised by calibration, same run | at least 8 dB | 7.35 dB (typ), met at slow_hot only | no | model |
+| startup | first-integrator output CM error 1 us after the supply ramp from 0 V, modulator running | at most 10 mV | 1.87 mV (slow_cold) | yes | transistors, core extracted |
+| powerdown_current | analog supply current in power-down, clock running, at fast_hot | at most 2.0 uA | 1.37 uA | yes | transistors, core extracted |
+| sndr_cal | peak SNDR after calibration, model with sampled kT/C noise | at least 62 dB | 62.05 dB (fast_hot) | yes | model |
+| sndr_gain | peak SNDR raised by calibration, same run | at least 8 dB | 9.14 dB (typ) | yes | model |
 | sndr_cal_stretch | peak SNDR after calibration, stretch | at least 65 dB | as sndr_cal | no, stretch row | model |
-| sfdr | SFDR after calibration at -1 dBFS, stretch | at least 75 dBc | 62.40 dBc (fast_hot) | no, stretch row | model |
-| model_agreement | model against transistors, first-stage density at -0.5, 0 and 0.5 FS | at most 0.02 FS | 0.0156 FS (every corner) | yes | transistors, core extracted, and model |
+| sfdr | SFDR after calibration at -1 dBFS, stretch | at least 75 dBc | 71.18 dBc (slow_hot) | no, stretch row | model |
+| model_agreement | model against transistors, first-stage density at -0.5, 0 and 0.5 FS | at most 0.02 FS | 0.0078 FS (every corner) | yes | transistors, core extracted, and model |
 | logic_bench | failed checks of the engine's self-checking bench around the model | at most 0 checks | 0 checks | yes | RTL |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 outputs | 0 outputs | yes | RTL |
 | setup_slack | worst setup slack at the slow and fast library corners with 5% derate | at least 0 ns | 1.19 ns | yes | routed engine |
 | hold_slack | worst hold slack at the slow and fast library corners with 5% derate | at least 0 ns | 0.091 ns | yes | routed engine |
 | route_violations | violations left after detailed routing | at most 0 markers | 0 markers | yes | routed engine |
-| settling of the core configuration | first integrator with the drawn switch pair settles within 0.2% of its own final value | at most 5.0 ns | as settling | no | core extracted |
+| settling of the core configuration | first integrator of the drawn cells alone, on bench sources | at most 5.0 ns | 4.29 ns (slow_hot) | yes | core extracted |
 
 "Transistors, core extracted" means the whole analog macro with the four drawn cells
 taken from their extraction and every other cell as its schematic. "Core extracted"
@@ -80,13 +81,17 @@ one that runs from the schematics alone. "Model" means the real-number model wit
 parameters that its block runs gave at that corner, and "RTL" and "routed engine" mean
 the engine's RTL and its stock OpenROAD flow.
 
-The sign-off results hold no wake-up figure at any corner. The powercycle bench of the
-same run read 212 ns at typ from its slowest starting state, and at the other corners
-one starting state or more printed none (the datasheet, section 5). The rows that the
-project adds, which the datasheet gives in section 4, are met as well, apart from the
-OTA1 DC gain window of 22.5 to 23.5 dB, whose worst figure is 21.82 dB at fast_hot.
-Every row that is not met stands in the sign-off pending list with its best figure and
-the attempts made. The whole of CI stays within its CPU budget (section 5).
+The sign-off results hold no wake-up figure at any corner: after the OTA1 redesign the
+first-integrator output common mode returns to its band about 375 ns after pd falls at
+typ, and the segments after wake-up hold too few decisions to judge (the datasheet,
+section 5). The calibrated SNDR holds at every corner, by 0.05 dB at fast_hot. Of the
+rows that the project adds, which the datasheet gives in section 4, four are open: the
+OTA1 gain window (20.60 dB at slow_hot and 22.03 dB at slow_cold against 20.7 to
+21.7 dB, and one mismatch sample at 21.73 dB), the OTA1 gain drop at the 0 dBFS swing
+(up to 6.73 dB at fast_hot against 1 dB), and the step that t makes on v1 (125.3 mV at
+slow_hot against 135 mV). Every row that is not met stands in the sign-off pending list
+with its best figure and the attempts made. The whole of CI stays within its CPU budget
+(section 5).
 
 ## 3 Documents
 
@@ -109,57 +114,54 @@ area and its checks, from the CI run of section 2 (signoff/core.toml).
 |---|---|---|---|
 | bootstrap_switch | 1003.4 | no errors | match |
 | cap_array1 | 9529.8 | no errors | match |
-| sc_switches1 | 5614.2 | no errors | match |
-| ota1 | 13644 | no errors | match |
+| sc_switches1 | 9516.3 | no errors | match |
+| ota1 | 6327.8 | no errors | match |
 
 Every bench simulates these cells from the project's own extraction, which `make pex`
 writes under build/pex. layout/extract.tcl extracts each cell flat in Magic with the
 sign-off command's settings, and scripts/merge_fingers.tcl joins the fingers of each
 transistor into one device of the schematic's form (W summed, ng counted) and gives
 inner nets their schematic names. signoff checks that this netlist matches the
-schematic and holds Magic's capacitance. The whole macro then holds 472 MOS devices
-where Magic's netlist of one device a finger held 701.
+schematic and holds Magic's capacitance. The whole macro then holds 565 MOS devices.
 
 cap_array1 holds the Cs1 and Cf1 units of both sides in a common centroid inside a ring
-of dummies. The OTA1 pair, its cascode halves and its loads are each drawn as equal
-units in ABBA order, and the rppd load is four equal segments side by side. The layout
-is shown in doc/core_layout.png.
+of dummies. OTA1 stands beside it in tiers: the pair in ABBA order with the tail, and
+the loads in ABBA order with the rppd load of eight equal segments, in one short
+channel, with the bias, switch and capacitor tiers above. sc_switches1 holds each
+boosted transfer switch beside its bootstrap circuit and capacitor. The layout is
+shown in doc/core_layout.png.
 
 ![Drawn core](doc/core_layout.png)
 
 ## 5 CPU time
 
-The CI run of section 2 took 18.5 minutes on a machine of 8 cores and exited 0. GNU time
-(`/usr/bin/time -v bash .ci/run`) read 5,725 s of user time and 81 s of system time,
-96.8 CPU minutes for the whole of .ci/run, against the 200 CPU minutes that CI can spend
+The CI run of section 2 took 14.6 minutes on a machine of 8 cores and exited 0. GNU time
+(`/usr/bin/time -v bash .ci/run`) read 5,005 s of user time and 63 s of system time,
+84.5 CPU minutes for the whole of .ci/run, against the 200 CPU minutes that CI can spend
 on a machine of 2 cores. The table below gives the CPU minutes of each bench in that
 run. Each run of a bench is timed from the first to the last file written in its run
 folder, since signoff keeps one single-threaded run on each core. The flow runs two
 threads, and its figure is the sum of the CPU times that the flow prints for its steps.
-The benches add up to about 95 CPU minutes, and the builds and the measurement tests
-take the rest. A second run of .ci/run on a clean clone of commit fa14213, whose
-changes after 3678086 are documents alone, gave the same verdicts and figures in 12.0
-minutes and 60.5 CPU minutes (3,578 s of user time and 53 s of system time). The
-bench table comes from the first run, and the spread between the two runs is the
-machine's.
+The benches and the planted faults add up to about 83 CPU minutes, and the builds and
+the measurement tests take the rest.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| agreement | 4 | 6.6 | 26.6 |
-| flow (two threads, 11.5 minutes of wall time) | 1 | 19.5 | 19.5 |
-| modulator | 8 | 2.3 | 18.5 |
-| model | 4 | 2.2 | 8.9 |
-| powercycle | 4 | 1.4 | 5.8 |
-| calibration | 4 | 1.0 | 4.1 |
-| switch_thd | 14 | 0.2 | 3.1 |
-| comparator | 4 | 0.5 | 1.8 |
-| integrator (signoff/core.toml) | 4 | 0.4 | 1.5 |
-| planted faults | 5 | | 1.5 |
-| integrator (signoff/modulator.toml) | 4 | 0.3 | 1.3 |
-| tsize | 14 | under 0.1 | 1.1 |
-| loop1 | 14 | under 0.1 | 0.8 |
-| loop2 | 4 | 0.2 | 0.7 |
-| logic | 1 | 0.4 | 0.4 |
+| agreement | 4 | 7.0 | 28.1 |
+| modulator | 8 | 2.1 | 16.8 |
+| flow (two threads, 9.1 minutes of wall time) | 1 | 15.4 | 15.4 |
+| model | 4 | 1.7 | 6.9 |
+| powercycle | 4 | 1.2 | 4.8 |
+| calibration | 4 | 0.8 | 3.0 |
+| switch_thd | 14 | 0.1 | 1.6 |
+| comparator | 4 | 0.3 | 1.3 |
+| loop1 | 14 | 0.1 | 1.3 |
+| integrator (signoff/modulator.toml) | 4 | 0.3 | 1.0 |
+| tsize | 14 | under 0.1 | 0.8 |
+| integrator (signoff/core.toml) | 4 | 0.1 | 0.4 |
+| loop2 | 4 | 0.1 | 0.3 |
+| logic | 1 | 0.3 | 0.3 |
+| planted faults | 5 | | 1.2 |
 | ratios | 4 | under 0.1 | under 0.1 |
 
 ## 6 Use
