@@ -239,9 +239,11 @@ extracted, and rows still open stand in signoff/pending.
      - The OTA1 and OTA2 windows stack in the SNDR budget.
      - high
      - OTA2 is held at 26 dB or more and reads 28.4 to 31.4 dB. make windows runs the
-       model at OTA1 = 13.5 and 15 V/V with OTA2 at 28.43 dB, three seeds each. It
-       reads 59.9 to 60.5 dB calibrated and 6.8 to 7.9 dB of gain, so both rows miss
-       there as they do at the corners (FC7).
+       model at the corners of the OTA1 window with OTA2 at its lowest gain, three
+       seeds each. At the first window, 13.5 and 15 V/V with OTA2 at 28.43 dB, it read
+       59.9 to 60.5 dB calibrated and 6.8 to 7.9 dB of gain, so both rows missed there
+       as they did at the corners (FC7). The window is now 10.8 to 12.2 V/V (20.7 to
+       21.7 dB), and make windows has not been run on it.
      - loop2 bench, row ota2_gain; make windows, outside CI
    * - DR18
      - The binomial low-pass smears each tap's correlation over its neighbours, so
