@@ -243,7 +243,10 @@ extracted, and rows still open stand in signoff/pending.
        seeds each. At the first window, 13.5 and 15 V/V with OTA2 at 28.43 dB, it read
        59.9 to 60.5 dB calibrated and 6.8 to 7.9 dB of gain, so both rows missed there
        as they did at the corners (FC7). The window is now 10.8 to 12.2 V/V (20.7 to
-       21.7 dB), and make windows has not been run on it.
+       21.7 dB). make windows on commit b364e43, with OTA2 at 28.43 dB and typ's other
+       parameters, reads 62.00 to 63.18 dB calibrated and 8.22 to 9.50 dB of gain, so
+       both rows hold at the window's corners, the calibrated one by 0.00 dB at
+       12.2 V/V with seed 3.
      - loop2 bench, row ota2_gain; make windows, outside CI
    * - DR18
      - The binomial low-pass smears each tap's correlation over its neighbours, so
