@@ -190,30 +190,69 @@ foreach port $ports {
     lappend text [format "C {iopin.sym} -400 %d 0 0 {name=p%d lab=%s}" [expr {($k - 1) * 20}] $k $port]
 }
 
-# Units, top row first, inside a ring of dummies. The top plate's label
-# stands left of its pin, clear of the instance name.
-set label 0
+# Layout order, top row first, inside a ring of dummies
 set rows {}
 for {set y [expr {$half_y + 1}]} {$y >= -$half_y - 1} {incr y -1} {
     set row {}
     for {set x [expr {-$half_x - 1}]} {$x <= $half_x + 1} {incr x} {
-        set code [expr {[info exists place($x,$y)] ? $place($x,$y) : "D"}]
-        lappend row $code
-        set number [expr {[info exists numbered($code)] ? $numbered($code) : 0}]
-        set numbered($code) [expr {$number + 1}]
-        set instance C$code$number
-        set sx [expr {$origin_x + ($x + $half_x + 1) * $pitch_x}]
-        set sy [expr {$origin_y + ($half_y + 1 - $y) * $pitch_y}]
-        lassign $nets($code) top bottom
-
-        # Sizes in metres, since the symbol's capacitance text cannot read a u suffix
-        lappend text [format "C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%ge-6 l=%ge-6 m=1 spiceprefix=X}" \
-            $sx $sy $instance $unit_um $unit_um]
-        lappend text [format "C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}" $sx [expr {$sy - 30}] [incr label] $top]
-        lappend text [format "C {lab_pin.sym} %d %d 0 1 {name=l%d lab=%s}" $sx [expr {$sy + 30}] [incr label] $bottom]
+        lappend row [expr {[info exists place($x,$y)] ? $place($x,$y) : "D"}]
     }
     lappend rows $row
 }
+
+# Units by group, each group's plates joined by wires in rows of at most
+# per_row units, with the net named at the start of each row
+set per_row 40
+set label 0
+set counts(D) 0
+foreach row $rows {
+    foreach code $row { incr counts($code) 0 }
+}
+foreach row $rows {
+    foreach code $row { incr counts($code) }
+}
+set order {}
+foreach {code name count top bottom} $groups {
+    lappend order ${code}P ${code}N
+}
+lappend order D
+set sy $origin_y
+set titles(D) "dummies"
+foreach {code name count top bottom} $groups {
+    set titles(${code}P) "$name, p side"
+    set titles(${code}N) "$name, n side"
+}
+foreach code $order {
+    lassign $nets($code) top bottom
+    lappend text [format "T {%s} %d %d 0 0 0.3 0.3 {}" $titles($code) [expr {$origin_x - 60}] [expr {$sy - 80}]]
+    for {set number 0} {$number < $counts($code)} {incr number} {
+        set column [expr {$number % $per_row}]
+        if {$column == 0 && $number > 0} {
+            incr sy $pitch_y
+        }
+        set sx [expr {$origin_x + $column * $pitch_x}]
+
+        # Sizes in metres, since the symbol's capacitance text cannot read a u suffix
+        lappend text [format "C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=C%s%d model=cap_cmim w=%ge-6 l=%ge-6 m=1 spiceprefix=X}" \
+            $sx $sy $code $number $unit_um $unit_um]
+        if {$column == 0} {
+            lappend text [format "C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}" $sx [expr {$sy - 30}] [incr label] $top]
+            lappend text [format "C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}" $sx [expr {$sy + 30}] [incr label] $bottom]
+        } else {
+            set px [expr {$sx - $pitch_x}]
+            lappend text [format "N %d %d %d %d {}" $px [expr {$sy - 30}] $sx [expr {$sy - 30}]]
+            lappend text [format "N %d %d %d %d {}" $px [expr {$sy + 30}] $sx [expr {$sy + 30}]]
+        }
+    }
+    incr sy [expr {$pitch_y + 40}]
+}
+set floor_y $sy
+
+# The placement for the layout, as text
+set plan [join [lmap row $rows { join [lmap code $row { format %-2s $code }] " " }] "\n"]
+lappend text [format "T {Placement for the layout, top row first (A = C2a, B = C2b, E = C2d, F = Cf2, P and N the side, D dummy):\n%s} %d %d 0 0 0.3 0.3 {}" \
+    $plan $origin_x $floor_y]
+set floor_y [expr {$floor_y + 40 + 25 * ([llength $rows] + 1)}]
 
 # Reasons under the array
 proc words {names} {
@@ -239,7 +278,7 @@ lappend notes "Instance names give group and side. [words [concat $instances {{t
     [expr {$spare > 0
         ? "Dummies, both plates on vssa, ring the array and fill the centre and the [expr {2 * $spare}] places at the ends of the centre row that the units leave over."
         : "Dummies, both plates on vssa, ring the array and fill its centre."}]
-set sy [expr {$origin_y + ($inner_rows + 2) * $pitch_y + 40}]
+set sy $floor_y
 foreach note $notes {
     lappend text [format "T {%s} %d %d 0 0 0.3 0.3 {}" $note $origin_x $sy]
     incr sy [expr {40 + 25 * ([llength [split $note "\n"]] - 1)}]
