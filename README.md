@@ -143,7 +143,10 @@ run. Each run of a bench is timed from the first to the last file written in its
 folder, since signoff keeps one single-threaded run on each core. The flow runs two
 threads, and its figure is the sum of the CPU times that the flow prints for its steps.
 The benches and the planted faults add up to about 83 CPU minutes, and the builds and
-the measurement tests take the rest.
+the measurement tests take the rest. A further run of .ci/run on a clean clone of
+commit c898efa, whose changes after d25e363 are documents and a redrawn cap_array2
+schematic with an unchanged netlist, gave the same verdicts in 13.5 minutes and
+78.8 CPU minutes (4,672 s of user time and 58 s of system time).
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
