@@ -158,7 +158,8 @@ from their extraction, capacitance only, and every other cell as its schematic w
 estimated wire loads. "Model" means the real-number model of section 7 with the
 parameters that its block runs gave at that corner. A row marked open stands in the
 pending list of the sign-off configuration, with its best figure and the attempts
-made. The table is written by scripts/results_table.tcl from that run.
+made. The table is written by scripts/results_table.tcl from that run. For the
+wake-up row, whose bench printed no value, the script holds the figures of section 5.
 
 .. include:: results.rst
 
@@ -181,7 +182,8 @@ is taken from three starting states (after 1 us of power-down, from a discharged
 and from floating plates at vdda), and the slowest is the figure. A pd pulse shorter
 than a clock period is run as well. The table below gives the wake-up time for each
 starting state and corner, in ns, from the powercycle bench of the CI run, which
-simulates the whole macro on transistors with the core extracted. Where a state prints no figure, the cell says why.
+simulates the whole macro on transistors with the core extracted. Where a state
+prints no figure, the cell says why.
 
 .. list-table::
    :header-rows: 1
@@ -197,33 +199,37 @@ simulates the whole macro on transistors with the core extracted. Where a state 
      - none, 10 decisions after wake-up
      - none, 6 decisions after wake-up
      - none, 5 decisions after wake-up
-     - none
+     - at least 375 from the curve below, missed
    * - slow_hot
      - none, 10 decisions after wake-up
      - none, 11 decisions after wake-up
      - none, 6 decisions after wake-up
      - none, 7 decisions after wake-up
-     - none
+     - none, withheld by the density gate
    * - slow_cold
      - 237
      - 287
      - 162
      - none, CM outside the band at the segment's end
-     - none
+     - at least 287, missed
    * - fast_hot
      - none, 10 decisions after wake-up
      - none, 11 decisions after wake-up
      - none, 7 decisions after wake-up
      - none, 6 decisions after wake-up
-     - none
+     - none, withheld by the density gate
 
-The specification allows 200 ns, so the row is open at every corner. After the OTA1
-redesign the first-integrator output common mode returns to its band about 375 ns
-after pd falls at typ (curve below), against 212 ns before it. The output common mode
-of OTA1 now follows vocm, a ladder tap behind about 7 kohm that the wake switches
-load, and vcmi1 carries 2 pF. The cause of the slower return is not isolated. A segment after wake-up that holds fewer than 16
-decisions, or whose density is more than 0.05 FS from the input, gives no figure,
-since one decision in 16 is already 0.0625 FS.
+The specification allows 200 ns, and the row is missed at typ and slow_cold. At typ
+the first-integrator output common mode returns to its band about 375 ns after pd
+falls (curve below). At slow_cold the slowest starting state that printed reads
+287 ns, so the row figure is at least that. At slow_hot and fast_hot the density gate
+withheld every state's figure, so the row has no figure there. A segment after
+wake-up that holds fewer than 16 decisions, or whose density is more than 0.05 FS
+from the input, gives no figure, since one decision in 16 is already 0.0625 FS.
+
+The output common mode of OTA1 follows vocm, a ladder tap behind about 7 kohm that
+the wake switches load, and vcmi1 carries 2 pF. The cause of the slow return is not
+isolated.
 
 The curve below shows the wake-up at typ after 1 us of power-down, sampled once a
 period late in phi2, from the same run (transistors, core extracted).
@@ -467,8 +473,8 @@ slack of 1.19 ns and a worst hold slack of 0.091 ns over both corners.
 - Extraction of anything but the core. ota2, cap_array2, sc_switches2, the
   comparators, clock_gen, bias and ref_ladder are simulated as schematics with
   estimated wire loads, and the core's extraction holds capacitance only.
-- The wake-up figure at slow_hot, slow_cold and fast_hot, where the density gate
-  reads too few decisions after wake-up to print one.
+- The wake-up figure at slow_hot and fast_hot, where the density gate reads too few
+  decisions after wake-up to print one.
 - The crossings of the ranges inside CI. They were run once, outside CI.
 - The engine on gates in a simulation, and the digital supply's power.
 - Mismatch in the model. The model's parameters come from the nominal block runs at

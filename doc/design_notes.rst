@@ -1123,3 +1123,8 @@ segments after each release then hold only 5 to
 slow_cold it reads 237, 287 and 162 ns from the three states, and no figure for the
 short pulse. The row wakeup stays open, and the wake reset is reworked by the wake-up
 work.
+
+The documents first gave the row as not measured, since the bench printed no row
+value. The figures of that run already exceed 200 ns at typ and slow_cold, so the
+documents now give the row as missed there. scripts/results_table.tcl holds those two
+figures for the results table, with the density gate named at slow_hot and fast_hot.

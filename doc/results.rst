@@ -1,4 +1,5 @@
-.. Written by scripts/results_table.tcl from a sign-off run. Do not edit.
+.. Written by scripts/results_table.tcl from a sign-off run and the figures that it
+.. holds for rows whose bench printed no value. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -113,13 +114,13 @@
      - met
    * - power-down release to first-integrator output CM within 10 mV of final
      - at most 200 ns
-     - 
-     - 
-     - 
-     - 
+     - 375, read off the wake-up curve
+     - none, withheld by the density gate
+     - 287, slowest state that printed
+     - none, withheld by the density gate
      - 
      - transistors, core extracted
-     - open, not measured
+     - open, missed
    * - first-integrator output CM error 1 us after the supply ramp from 0 V, modulator running
      - at most 10 mV
      - 0.0363

@@ -27,6 +27,20 @@ namespace eval results {
         logic       {RTL}
         flow        {routed engine}
     }
+
+    # Figures that a run read but printed as no row value, by pending key and
+    # corner, each as {figure note} with an empty figure where none was read.
+    # The powercycle bench prints wake_ns only when every starting state passes
+    # its gates, so the typ figure is read off the wake-up curve of the CI run
+    # of d25e363 and the slow_cold one is its slowest state that printed.
+    variable withheld {
+        modulator:spec:wakeup {
+            typ       {375 {read off the wake-up curve}}
+            slow_hot  {{}  {withheld by the density gate}}
+            slow_cold {287 {slowest state that printed}}
+            fast_hot  {{}  {withheld by the density gate}}
+        }
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -153,7 +167,7 @@ proc results::holds {spec value} {
     return 1
 }
 
-proc results::line {config spec values pending} {
+proc results::line {config spec values pending {withheld {}}} {
     variable corners
     variable sources
 
@@ -193,6 +207,37 @@ proc results::line {config spec values pending} {
         lappend cells ""
     }
 
+    # Figures read but not printed as the row's value
+    set key "$config:spec:$name"
+    if {[dict exists $withheld $key]} {
+        if {[llength $found] > 0} {
+            error "row $name has values and figures withheld as well"
+        }
+        set read [dict get $withheld $key]
+        set cells [lrange $cells end end]
+        foreach corner [lreverse $corners] {
+            set entry {}
+            if {[dict exists $read $corner]} {
+                set entry [dict get $read $corner]
+            }
+            lassign $entry figure note
+            if {[llength $entry] != 2 || $note eq ""} {
+                error "row $name has no figure and note withheld at $corner"
+            }
+            if {$figure eq ""} {
+                set cells [linsert $cells 0 "none, $note"]
+            } elseif {[string is double -strict $figure]} {
+                set cells [linsert $cells 0 "$figure, $note"]
+                set all [expr {$all && [holds $spec $figure]}]
+            } else {
+                error "row $name has no number withheld at $corner"
+            }
+        }
+        if {[dict size $read] != [llength $corners]} {
+            error "row $name has figures withheld at corners other than $corners"
+        }
+    }
+
     if {[dict exists $sources $bench]} {
         set source [dict get $sources $bench]
     } else {
@@ -204,7 +249,7 @@ proc results::line {config spec values pending} {
 
     # Status
     set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"}]
-    if {[llength $found] == 0} {
+    if {[llength $found] == 0 && $all} {
         set status "not measured"
     } elseif {$all} {
         set status "met"
@@ -213,7 +258,7 @@ proc results::line {config spec values pending} {
     }
     if {$stretch} {
         set status "stretch, $status"
-    } elseif {"$config:spec:$name" in $pending} {
+    } elseif {$key in $pending} {
         set status "open, $status"
     }
     return [list [dict get $spec about] [limit $spec] {*}$cells $source $status]
@@ -223,6 +268,7 @@ proc results::line {config spec values pending} {
 # Table
 # -----------------------------------------------------------------------------
 proc results::table {run configs pending_path} {
+    variable withheld
     set pending [pending $pending_path]
     set out {}
     lappend out ".. list-table::"
@@ -233,7 +279,7 @@ proc results::table {run configs pending_path} {
     foreach config $configs {
         set values [values [file join $run $config spec values.csv]]
         foreach spec [rows [file join signoff $config.toml]] {
-            lappend lines [line $config $spec $values $pending]
+            lappend lines [line $config $spec $values $pending $withheld]
         }
     }
     foreach fields $lines {
@@ -258,7 +304,8 @@ if {[info exists argv0] && [file tail $argv0] eq "results_table.tcl"} {
         exit 1
     }
     set stream [open [lindex $argv 0] w]
-    puts $stream ".. Written by scripts/results_table.tcl from a sign-off run. Do not edit."
+    puts $stream ".. Written by scripts/results_table.tcl from a sign-off run and the figures that it"
+    puts $stream ".. holds for rows whose bench printed no value. Do not edit."
     puts $stream ""
     puts $stream $text
     close $stream

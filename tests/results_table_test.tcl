@@ -31,6 +31,34 @@ check status_met [expr {[lindex [results::line demo $power $values $pending] end
 set sndr {name sndr_cal figure model.sndr_cal_db min 62 unit dB about SNDR}
 check status_unmeasured [expr {[lindex [results::line demo $sndr $values $pending] end] eq "not measured"}]
 
+# Figures withheld by a bench, a miss at one corner in either place
+set wake {name wake figure powercycle.wake_ns max 200 unit ns about wake-up}
+set withheld {demo:spec:wake {typ {375 curve} slow_hot {{} gated} slow_cold {150 state} fast_hot {{} gated}}}
+set line [results::line demo $wake $values {demo:spec:wake} $withheld]
+check withheld_typ      [expr {[lindex $line 2] eq "375, curve"}] [lindex $line 2]
+check withheld_none     [expr {[lindex $line 3] eq "none, gated"}] [lindex $line 3]
+check withheld_cold     [expr {[lindex $line 4] eq "150, state"}] [lindex $line 4]
+check withheld_fast     [expr {[lindex $line 5] eq "none, gated"}] [lindex $line 5]
+check withheld_missed   [expr {[lindex $line end] eq "open, missed"}] [lindex $line end]
+set swapped {demo:spec:wake {typ {150 curve} slow_hot {{} gated} slow_cold {375 state} fast_hot {{} gated}}}
+set line [results::line demo $wake $values {demo:spec:wake} $swapped]
+check withheld_swapped  [expr {[lindex $line end] eq "open, missed"}] [lindex $line end]
+set inside {demo:spec:wake {typ {150 curve} slow_hot {{} gated} slow_cold {190 state} fast_hot {{} gated}}}
+set line [results::line demo $wake $values {demo:spec:wake} $inside]
+check withheld_inside   [expr {[lindex $line end] eq "open, not measured"}] [lindex $line end]
+
+# Bad withheld figures fail
+set power_held {demo:spec:power {typ {1 a} slow_hot {1 a} slow_cold {1 a} fast_hot {1 a}}}
+check withheld_and_value [fails {results::line demo $power $values {} $power_held} "*values and figures withheld*"]
+set short_held {demo:spec:wake {typ {375 curve} slow_hot {{} gated} slow_cold {150 state}}}
+check withheld_corner    [fails {results::line demo $wake $values {} $short_held} "*withheld at fast_hot*"]
+set extra_held [dict create demo:spec:wake [dict merge [dict get $withheld demo:spec:wake] {mid {1 a}}]]
+check withheld_extra     [fails {results::line demo $wake $values {} $extra_held} "*other than*"]
+set word_held {demo:spec:wake {typ {slow curve} slow_hot {{} gated} slow_cold {150 state} fast_hot {{} gated}}}
+check withheld_word      [fails {results::line demo $wake $values {} $word_held} "*no number*"]
+set bare_held {demo:spec:wake {typ 375 slow_hot {{} gated} slow_cold {150 state} fast_hot {{} gated}}}
+check withheld_no_note   [fails {results::line demo $wake $values {} $bare_held} "*no figure and note*"]
+
 # Bad inputs fail
 check garbled_value [fails {results::values [file join $cases garbled.csv]} "*no number*"]
 check short_line    [fails {results::values [file join $cases short.csv]} "*cannot read the line*"]

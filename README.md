@@ -59,7 +59,7 @@ them.
 | cmfb1_phase_margin | first integrator common-mode loop phase margin | at least 55 deg | 147.5 deg (slow_cold) | yes | core extracted |
 | ota2_phase_margin | second OTA differential loop phase margin | at least 55 deg | 83.79 deg (slow_cold) | yes | schematic |
 | cmfb2_phase_margin | second integrator common-mode loop phase margin | at least 55 deg | 107.1 deg (fast_hot) | yes | schematic |
-| wakeup | power-down release to first-integrator output CM within 10 mV of final | at most 200 ns | no figure at any corner | no figure | transistors, core extracted |
+| wakeup | power-down release to first-integrator output CM within 10 mV of final | at most 200 ns | about 375 ns (typ, wake-up curve), 287 ns (slow_cold, slowest state that printed), none at slow_hot and fast_hot, where the density gate withheld it | no, missed | transistors, core extracted |
 | startup | first-integrator output CM error 1 us after the supply ramp from 0 V, modulator running | at most 10 mV | 1.87 mV (slow_cold) | yes | transistors, core extracted |
 | powerdown_current | analog supply current in power-down, clock running, at fast_hot | at most 2.0 uA | 1.37 uA | yes | transistors, core extracted |
 | sndr_cal | peak SNDR after calibration, model with sampled kT/C noise | at least 62 dB | 62.05 dB (fast_hot) | yes | model |
@@ -81,12 +81,15 @@ one that runs from the schematics alone. "Model" means the real-number model wit
 parameters that its block runs gave at that corner, and "RTL" and "routed engine" mean
 the engine's RTL and its stock OpenROAD flow.
 
-The sign-off results hold no wake-up figure at any corner: after the OTA1 redesign the
-first-integrator output common mode returns to its band about 375 ns after pd falls at
-typ, and the segments after wake-up hold too few decisions to judge (the datasheet,
-section 5). The calibrated SNDR holds at every corner, by 0.05 dB at fast_hot. Of the
-rows that the project adds, which the datasheet gives in section 4, four are open: the
-OTA1 gain window (20.60 dB at slow_hot and 22.03 dB at slow_cold against 20.7 to
+The wake-up row is missed. The first-integrator output common mode returns to its band
+about 375 ns after pd falls at typ, and 287 ns at slow_cold from the slowest starting
+state that printed, against 200 ns. At slow_hot and fast_hot the density gate withheld
+the figure, since the segments after wake-up hold too few decisions to judge (the
+datasheet, section 5).
+
+The calibrated SNDR holds at every corner, by 0.05 dB at fast_hot. Of the rows that
+the project adds, which the datasheet gives in section 4, four are open: the OTA1 gain
+window (20.60 dB at slow_hot and 22.03 dB at slow_cold against 20.7 to
 21.7 dB, and one mismatch sample at 21.73 dB), the OTA1 gain drop at the 0 dBFS swing
 (up to 6.73 dB at fast_hot against 1 dB), and the step that t makes on v1 (125.3 mV at
 slow_hot against 135 mV). Every row that is not met stands in the sign-off pending list
