@@ -93,8 +93,8 @@ window (20.60 dB at slow_hot and 22.03 dB at slow_cold against 20.7 to
 21.7 dB, and one mismatch sample at 21.73 dB), the OTA1 gain drop at the 0 dBFS swing
 (up to 6.73 dB at fast_hot against 1 dB), and the step that t makes on v1 (125.3 mV at
 slow_hot against 135 mV). Every row that is not met stands in the sign-off pending list
-with its best figure and the attempts made. The whole of CI stays within its CPU budget
-(section 5).
+with its best figure and the attempts made. The whole of CI stayed within its CPU
+budget in the run of d25e363 and went over it in a later run of eefd776 (section 5).
 
 ## 3 Documents
 
@@ -150,6 +150,16 @@ the measurement tests take the rest. A further run of .ci/run on a clean clone o
 commit c898efa, whose changes after d25e363 are documents and a redrawn cap_array2
 schematic with an unchanged netlist, gave the same verdicts in 13.5 minutes and
 78.8 CPU minutes (4,672 s of user time and 58 s of system time).
+
+A later run of .ci/run on a clean clone of commit eefd776, whose changes after
+c898efa are documents and the results table's script, exited 0 with the same verdicts
+on a machine of 8 cores. It took 49.4 minutes and 280.9 CPU minutes (16,778 s of
+user time and 78 s of system time), over the 200 CPU minutes. Its ngspice benches took
+1.8 to 4.6 times the CPU minutes of the table below, agreement 122.7 and modulator 77.6
+among them, while the flow ran in 9.7 minutes of wall time. An integrator run at typ
+alone on the idle machine took 63 s against about 15 s in the table, so the longer run
+does not come from runs sharing cores. The cause is not isolated, and the budget stands
+in the pending list as cpu_budget.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
