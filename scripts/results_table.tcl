@@ -214,28 +214,26 @@ proc results::line {config spec values pending {withheld {}}} {
             error "row $name has values and figures withheld as well"
         }
         set read [dict get $withheld $key]
-        set cells [lrange $cells end end]
-        foreach corner [lreverse $corners] {
-            set entry {}
-            if {[dict exists $read $corner]} {
-                set entry [dict get $read $corner]
-            }
+        if {[lsort [dict keys $read]] ne [lsort $corners]} {
+            error "row $name has figures withheld at [dict keys $read], not at $corners"
+        }
+        set held {}
+        foreach corner $corners {
+            set entry [dict get $read $corner]
             lassign $entry figure note
             if {[llength $entry] != 2 || $note eq ""} {
                 error "row $name has no figure and note withheld at $corner"
             }
             if {$figure eq ""} {
-                set cells [linsert $cells 0 "none, $note"]
+                lappend held "none, $note"
             } elseif {[string is double -strict $figure]} {
-                set cells [linsert $cells 0 "$figure, $note"]
+                lappend held "$figure, $note"
                 set all [expr {$all && [holds $spec $figure]}]
             } else {
                 error "row $name has no number withheld at $corner"
             }
         }
-        if {[dict size $read] != [llength $corners]} {
-            error "row $name has figures withheld at corners other than $corners"
-        }
+        set cells [list {*}$held [lindex $cells end]]
     }
 
     if {[dict exists $sources $bench]} {
@@ -249,12 +247,12 @@ proc results::line {config spec values pending {withheld {}}} {
 
     # Status
     set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"}]
-    if {[llength $found] == 0 && $all} {
-        set status "not measured"
-    } elseif {$all} {
-        set status "met"
-    } else {
+    if {!$all} {
         set status "missed"
+    } elseif {[llength $found] == 0} {
+        set status "not measured"
+    } else {
+        set status "met"
     }
     if {$stretch} {
         set status "stretch, $status"

@@ -51,9 +51,9 @@ check withheld_inside   [expr {[lindex $line end] eq "open, not measured"}] [lin
 set power_held {demo:spec:power {typ {1 a} slow_hot {1 a} slow_cold {1 a} fast_hot {1 a}}}
 check withheld_and_value [fails {results::line demo $power $values {} $power_held} "*values and figures withheld*"]
 set short_held {demo:spec:wake {typ {375 curve} slow_hot {{} gated} slow_cold {150 state}}}
-check withheld_corner    [fails {results::line demo $wake $values {} $short_held} "*withheld at fast_hot*"]
+check withheld_corner    [fails {results::line demo $wake $values {} $short_held} "*not at typ slow_hot slow_cold fast_hot*"]
 set extra_held [dict create demo:spec:wake [dict merge [dict get $withheld demo:spec:wake] {mid {1 a}}]]
-check withheld_extra     [fails {results::line demo $wake $values {} $extra_held} "*other than*"]
+check withheld_extra     [fails {results::line demo $wake $values {} $extra_held} "*not at typ slow_hot slow_cold fast_hot*"]
 set word_held {demo:spec:wake {typ {slow curve} slow_hot {{} gated} slow_cold {150 state} fast_hot {{} gated}}}
 check withheld_word      [fails {results::line demo $wake $values {} $word_held} "*no number*"]
 set bare_held {demo:spec:wake {typ 375 slow_hot {{} gated} slow_cold {150 state} fast_hot {{} gated}}}
