@@ -1128,3 +1128,14 @@ The documents first gave the row as not measured, since the bench printed no row
 value. The figures of that run already exceed 200 ns at typ and slow_cold, so the
 documents now give the row as missed there. scripts/results_table.tcl holds those two
 figures for the results table, with the density gate named at slow_hot and fast_hot.
+
+1.73 CPU time of CI over its budget
+-----------------------------------
+
+.ci/run took 284.2 CPU minutes on a clean clone of commit 3cd8848, against the 200 CPU
+minutes of the budget, where the CI runs of d25e363 and c898efa took 84.5 and 78.8 with
+the same decks. Each ngspice bench took 2.1 to 5.2 times as long, the model 1.9 times
+and the flow 1.15 times. An integrator run at typ took 63 s alone on the idle machine
+and 72 s within the run, so runs sharing cores do not explain it. No deck, schematic or
+solver option changed after c898efa, and the cause is not isolated. No fix is built
+yet, and the budget stands in the pending list as cpu_budget.

@@ -93,8 +93,9 @@ window (20.60 dB at slow_hot and 22.03 dB at slow_cold against 20.7 to
 21.7 dB, and one mismatch sample at 21.73 dB), the OTA1 gain drop at the 0 dBFS swing
 (up to 6.73 dB at fast_hot against 1 dB), and the step that t makes on v1 (125.3 mV at
 slow_hot against 135 mV). Every row that is not met stands in the sign-off pending list
-with its best figure and the attempts made. The whole of CI stayed within its CPU
-budget in the run of d25e363 and went over it in a later run of eefd776 (section 5).
+with its best figure and the attempts made. The whole of CI went over its CPU budget
+in the run of 3cd8848, with the decks that stayed within it in the run of d25e363
+(section 5).
 
 ## 3 Documents
 
@@ -138,47 +139,42 @@ shown in doc/core_layout.png.
 
 ## 5 CPU time
 
-The CI run of section 2 took 14.6 minutes on a machine of 8 cores and exited 0. GNU time
-(`/usr/bin/time -v bash .ci/run`) read 5,005 s of user time and 63 s of system time,
-84.5 CPU minutes for the whole of .ci/run, against the 200 CPU minutes that CI can spend
-on a machine of 2 cores. The table below gives the CPU minutes of each bench in that
-run. Each run of a bench is timed from the first to the last file written in its run
-folder, since signoff keeps one single-threaded run on each core. The flow runs two
-threads, and its figure is the sum of the CPU times that the flow prints for its steps.
-The benches and the planted faults add up to about 83 CPU minutes, and the builds and
-the measurement tests take the rest. A further run of .ci/run on a clean clone of
-commit c898efa, whose changes after d25e363 are documents and a redrawn cap_array2
-schematic with an unchanged netlist, gave the same verdicts in 13.5 minutes and
-78.8 CPU minutes (4,672 s of user time and 58 s of system time).
+The CI run of commit 3cd8848 (`.ci/run` on a clean clone beside the shared lock, with an
+empty HOME) took 48.0 minutes on a machine of 8 cores and exited 0 with the verdicts of
+section 2. GNU time (`/usr/bin/time bash .ci/run`) read 16,971 s of user time and 82 s
+of system time, 284.2 CPU minutes for the whole of .ci/run, over the 200 CPU minutes
+that CI can spend on a machine of 2 cores. The budget stands in the pending list as
+cpu_budget.
 
-A later run of .ci/run on a clean clone of commit eefd776, whose changes after
-c898efa are documents and the results table's script, exited 0 with the same verdicts
-on a machine of 8 cores. It took 49.4 minutes and 280.9 CPU minutes (16,778 s of
-user time and 78 s of system time), over the 200 CPU minutes. Its ngspice benches took
-1.8 to 4.6 times the CPU minutes of the table below, agreement 122.7 and modulator 77.6
-among them, while the flow ran in 9.7 minutes of wall time. An integrator run at typ
-alone on the idle machine took 63 s against about 15 s in the table, so the longer run
-does not come from runs sharing cores. The cause is not isolated, and the budget stands
-in the pending list as cpu_budget.
+The table below gives the CPU minutes of each bench in that run, beside those of the CI
+run of d25e363, which ran the same decks in 84.5 CPU minutes (5,005 s of user time and
+63 s of system time). Each run of a bench is timed from the first to the last file
+written in its run folder, since signoff keeps one single-threaded run on each core.
+The flow runs two threads, and its figure is the sum of the CPU times that the flow
+prints for its steps. In the run of 3cd8848 the benches and the planted faults add up
+to about 287 CPU minutes, a little more than GNU time reads, since a run's first and
+last files also bracket its waiting.
 
-| Bench | Runs | CPU minutes a run | CPU minutes |
-|---|---|---|---|
-| agreement | 4 | 7.0 | 28.1 |
-| modulator | 8 | 2.1 | 16.8 |
-| flow (two threads, 9.1 minutes of wall time) | 1 | 15.4 | 15.4 |
-| model | 4 | 1.7 | 6.9 |
-| powercycle | 4 | 1.2 | 4.8 |
-| calibration | 4 | 0.8 | 3.0 |
-| switch_thd | 14 | 0.1 | 1.6 |
-| comparator | 4 | 0.3 | 1.3 |
-| loop1 | 14 | 0.1 | 1.3 |
-| integrator (signoff/modulator.toml) | 4 | 0.3 | 1.0 |
-| tsize | 14 | under 0.1 | 0.8 |
-| integrator (signoff/core.toml) | 4 | 0.1 | 0.4 |
-| loop2 | 4 | 0.1 | 0.3 |
-| logic | 1 | 0.3 | 0.3 |
-| planted faults | 5 | | 1.2 |
-| ratios | 4 | under 0.1 | under 0.1 |
+| Bench | Runs | CPU minutes a run | CPU minutes | CPU minutes in the run of d25e363 |
+|---|---|---|---|---|
+| agreement | 4 | 30.0 | 120.0 | 28.1 |
+| modulator | 8 | 8.7 | 69.3 | 16.8 |
+| powercycle | 4 | 6.2 | 24.8 | 4.8 |
+| flow (two threads, 11.3 minutes of wall time) | 1 | 17.7 | 17.7 | 15.4 |
+| calibration | 4 | 3.9 | 15.4 | 3.0 |
+| model | 4 | 3.3 | 13.0 | 6.9 |
+| switch_thd | 14 | 0.5 | 6.8 | 1.6 |
+| comparator | 4 | 1.6 | 6.4 | 1.3 |
+| integrator (signoff/modulator.toml) | 4 | 1.2 | 4.8 | 1.0 |
+| loop1 | 14 | 0.2 | 2.7 | 1.3 |
+| tsize | 14 | 0.1 | 2.0 | 0.8 |
+| integrator (signoff/core.toml) | 4 | 0.3 | 1.2 | 0.4 |
+| loop2 | 4 | 0.2 | 0.9 | 0.3 |
+| logic | 1 | 0.3 | 0.3 | 0.3 |
+| planted faults | 5 | | 1.2 | 1.2 |
+| ratios | 4 | under 0.1 | under 0.1 | under 0.1 |
+
+The cause of the longer run is not isolated (design note 1.73).
 
 ## 6 Use
 
